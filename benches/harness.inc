@@ -1,0 +1,49 @@
+* jujrad channel harness, shared by the conversion benches
+* The deck sets tclk, iref_value and range_value, and drives isensor and start.
+
+* supplies
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vddd vddd 0 {vdig}
+vssd vssd 0 0
+vgoff_src vgoff_s 0 2.8
+rgoff vgoff_s vgoff 100
+
+* references
+vref_src vref_s 0 1.8
+rref_src vref_s vref 100
+vth_src vth_s 0 1.86
+rth_src vth_s vth 1k
+ibias ibias 0 1u
+iref iref 0 {iref_value}
+rref_out iref 0 1e15
+cref_out iref 0 1p
+
+* diamond sensor, return at vref
+rsensor in vref 1.15e13
+csensor in vref 10p
+
+* logic drive, 1 ns edges through 100 ohm
+vclk clk_s 0 pulse(0 {vdig} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk clk_s clk 100
+vrst rst_s 0 pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdig})
+rrst rst_s rst_n 100
+vzero zero_s 0 0
+rzero zero_s zero 100
+vrange range_s 0 {range_value*vdig}
+rrange range_s range_b 100
+rstart start_s start 100
+
+xchannel in vref vth iref ibias vgoff vdda vssa vddd vssd
++ clk rst_n start zero range_b
++ code0 code1 code2 code3 code4 code5 code6 code7
++ n0_0 n0_1 n0_2 n0_3 n0_4 n0_5 n0_6 n0_7 n0_8
++ valid over zero_bad busy channel
+
+* readout of the output buses, bench only
+bcode code 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
++ + 32*v(code5) + 64*v(code6) + 128*v(code7)) / {vdig}
+bn0 n0 0 v = (v(n0_0) + 2*v(n0_1) + 4*v(n0_2) + 8*v(n0_3) + 16*v(n0_4)
++ + 32*v(n0_5) + 64*v(n0_6) + 128*v(n0_7) + 256*v(n0_8)) / {vdig}
+
+.csparam tclk = {tclk}

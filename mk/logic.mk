@@ -1,0 +1,19 @@
+# Sequencer library for ngspice d_cosim, run from the project root
+
+SEQUENCER_BUILD := build/sequencer
+SEQUENCER_SOURCES := rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+# Keep the including Makefile's default goal.
+SEQUENCER_DEFAULT_GOAL := $(.DEFAULT_GOAL)
+
+# vlnggen names its library after the first source that ends in .v, so the wrapper is linked in under that name.
+# ngspice exits with 0 even when Verilator fails, so the library itself is checked.
+$(SEQUENCER_BUILD)/sequencer_cosim.so: $(SEQUENCER_SOURCES) mk/logic.mk
+	rm -rf $(SEQUENCER_BUILD)
+	mkdir -p $(SEQUENCER_BUILD)
+	ln -s $(CURDIR)/rtl/sequencer_cosim.sv $(SEQUENCER_BUILD)/sequencer_cosim.v
+	cd $(SEQUENCER_BUILD) && ngspice -- vlnggen -Wall --top-module sequencer_cosim \
+		$(CURDIR)/rtl/sequencer.sv sequencer_cosim.v > vlnggen.log 2>&1
+	@test -f $@ || { tail -n 30 $(SEQUENCER_BUILD)/vlnggen.log; echo "vlnggen did not build $@"; false; }
+
+.DEFAULT_GOAL := $(SEQUENCER_DEFAULT_GOAL)

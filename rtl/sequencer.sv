@@ -1,0 +1,231 @@
+// Control for the jujrad dual-slope channel. A start runs an optional zero cycle and then a conversion, each made of
+// a reset, 256 counts of integration, a one-count gap and a de-integration that ends when the comparator trips.
+// We keep one N0 for each range and report N1 less N0 of the latched range as the code, and any range change clears
+// both N0 and waits a settle time. Both counts carry the two-flop comparator synchroniser latency of L = 2 counts,
+// which cancels in the code.
+
+module sequencer #(
+    parameter int SETTLE_A = 1536,
+    parameter int SETTLE_B = 640
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       zero,
+    input  logic       range_b,
+    input  logic       comp,
+    output logic       reset,
+    output logic       input_on,  // the input switch; "input" is a keyword
+    output logic       steer,
+    output logic       range,
+    output logic [7:0] code,
+    output logic [8:0] n0,
+    output logic       valid,
+    output logic       over,
+    output logic       zero_bad,
+    output logic       busy
+);
+
+    // A de-integration count N is the number of clock cycles from the first cycle with steer high up to and
+    // including the cycle in which comp_sync is first seen high. For an ideal comparator crossing t seconds after
+    // the clock edge that raises steer, N = ceil(t/T) + SYNC_LATENCY, so N is at least 3 unless comp was already
+    // high before steer rose.
+    localparam int SYNC_LATENCY = 2;
+
+    localparam logic [8:0] RESET_LAST = 9'd31;
+    localparam logic [8:0] INTEGRATE_LAST = 9'd255;
+    localparam logic [8:0] COUNT_FULL = 9'd511;
+    localparam int SETTLE_MAX = SETTLE_A > SETTLE_B ? SETTLE_A : SETTLE_B;
+    localparam int SETTLE_WIDTH = SETTLE_MAX > 1 ? $clog2(SETTLE_MAX + 1) : 1;
+    localparam logic [SETTLE_WIDTH-1:0] SETTLE_COUNT_A = SETTLE_A[SETTLE_WIDTH-1:0];
+    localparam logic [SETTLE_WIDTH-1:0] SETTLE_COUNT_B = SETTLE_B[SETTLE_WIDTH-1:0];
+
+    typedef enum logic [3:0] {
+        IDLE,
+        ZERO_RESET,
+        ZERO_INTEGRATE,
+        ZERO_GAP,
+        ZERO_DEINTEGRATE,
+        CONVERT_RESET,
+        INTEGRATE,
+        GAP,
+        DEINTEGRATE
+    } phase_t;
+
+    phase_t phase, phase_next;
+    logic [8:0] count;
+    logic [SETTLE_WIDTH-1:0] settle_left;
+    logic [SYNC_LATENCY-1:0] comp_chain;
+    logic comp_sync;
+    logic range_meta, range_sync;
+    logic start_last;
+    logic pending, pending_zero;
+    logic [8:0] n0_a, n0_b;
+    logic n0_valid_a, n0_valid_b;
+    logic zero_bad_a, zero_bad_b;
+
+    // Synchronisers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            comp_chain <= '0;
+            range_meta <= 1'b0;
+            range_sync <= 1'b0;
+            start_last <= 1'b0;
+        end else begin
+            comp_chain <= {comp_chain[SYNC_LATENCY-2:0], comp};
+            range_meta <= range_b;
+            range_sync <= range_meta;
+            start_last <= start;
+        end
+    end
+
+    // Decode
+    logic start_edge, range_change, abort, settling, launch, run_zero, count_done;
+    logic [8:0] n0_latched;
+    logic n0_valid_latched;
+    logic signed [9:0] difference;
+
+    assign comp_sync = comp_chain[SYNC_LATENCY-1];
+    assign start_edge = start && !start_last;
+    assign range_change = range_sync != range;
+    assign abort = range_change && phase != IDLE;
+    assign settling = settle_left != '0;
+    assign n0_latched = range ? n0_b : n0_a;
+    assign n0_valid_latched = range ? n0_valid_b : n0_valid_a;
+    assign run_zero = zero || pending_zero || !n0_valid_latched;
+    assign launch = phase == IDLE && !range_change && !settling && (pending || start_edge);
+    assign count_done = comp_sync || count == COUNT_FULL;
+    assign difference = $signed({1'b0, count}) - $signed({1'b0, n0_latched});
+
+    // Next phase
+    always_comb begin
+        phase_next = phase;
+        case (phase)
+            IDLE:
+                if (launch && run_zero)
+                    phase_next = ZERO_RESET;
+                else if (launch)
+                    phase_next = CONVERT_RESET;
+            ZERO_RESET:       if (count == RESET_LAST) phase_next = ZERO_INTEGRATE;
+            ZERO_INTEGRATE:   if (count == INTEGRATE_LAST) phase_next = ZERO_GAP;
+            ZERO_GAP:         phase_next = ZERO_DEINTEGRATE;
+            ZERO_DEINTEGRATE: if (count_done) phase_next = CONVERT_RESET;
+            CONVERT_RESET:    if (count == RESET_LAST) phase_next = INTEGRATE;
+            INTEGRATE:        if (count == INTEGRATE_LAST) phase_next = GAP;
+            GAP:              phase_next = DEINTEGRATE;
+            DEINTEGRATE:      if (count_done) phase_next = IDLE;
+            default:          phase_next = IDLE;
+        endcase
+        if (abort) phase_next = IDLE;
+    end
+
+    // Phase, counter and switch drive
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= IDLE;
+            count <= '0;
+            reset <= 1'b1;
+            input_on <= 1'b1;
+            steer <= 1'b0;
+        end else begin
+            phase <= phase_next;
+
+            // The de-integration count starts at 1 so that it equals N in the cycle that ends the phase.
+            if (phase_next == IDLE)
+                count <= '0;
+            else if (phase_next != phase)
+                count <= (phase_next == ZERO_DEINTEGRATE || phase_next == DEINTEGRATE) ? 9'd1 : 9'd0;
+            else
+                count <= count + 9'd1;
+
+            reset <= phase_next == IDLE || phase_next == ZERO_RESET || phase_next == CONVERT_RESET;
+            input_on <= phase_next == IDLE || phase_next == CONVERT_RESET || phase_next == INTEGRATE;
+            steer <= phase_next == ZERO_DEINTEGRATE || phase_next == DEINTEGRATE;
+        end
+    end
+
+    // Range latch and settle wait
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            range <= 1'b0;
+            settle_left <= SETTLE_COUNT_A;
+        end else begin
+            if (phase == IDLE || range_change)
+                range <= range_sync;
+
+            if (range_change)
+                settle_left <= range_sync ? SETTLE_COUNT_B : SETTLE_COUNT_A;
+            else if (settling)
+                settle_left <= settle_left - 1'b1;
+        end
+    end
+
+    // Pending start
+    // A range change during the settle wait restarts the wait but keeps a pending start, which then runs in the
+    // new range. Only a running sequence is aborted.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pending <= 1'b0;
+            pending_zero <= 1'b0;
+        end else if (launch || abort) begin
+            pending <= 1'b0;
+            pending_zero <= 1'b0;
+        end else if (phase == IDLE && start_edge) begin
+            pending <= 1'b1;
+            pending_zero <= pending_zero || zero;
+        end
+    end
+
+    // N0 per range
+    // An N0 that overflowed or found the comparator already high is kept for display but not marked valid, so
+    // the next start repeats the zero cycle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            n0_a <= '0;
+            n0_b <= '0;
+            n0_valid_a <= 1'b0;
+            n0_valid_b <= 1'b0;
+            zero_bad_a <= 1'b0;
+            zero_bad_b <= 1'b0;
+        end else if (range_change) begin
+            n0_valid_a <= 1'b0;
+            n0_valid_b <= 1'b0;
+        end else if (phase == ZERO_DEINTEGRATE && count_done) begin
+            if (range) begin
+                n0_b <= count;
+                zero_bad_b <= comp_sync && count == 9'd1;
+                n0_valid_b <= count != COUNT_FULL && !(comp_sync && count == 9'd1);
+            end else begin
+                n0_a <= count;
+                zero_bad_a <= comp_sync && count == 9'd1;
+                n0_valid_a <= count != COUNT_FULL && !(comp_sync && count == 9'd1);
+            end
+        end
+    end
+
+    // Code
+    // A negative difference gives code 0 without a flag. over also covers an N0 of 511 from this sequence.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code <= '0;
+            over <= 1'b0;
+            valid <= 1'b0;
+        end else if (abort || (phase == IDLE && start_edge)) begin
+            valid <= 1'b0;
+        end else if (phase == DEINTEGRATE && count_done) begin
+            if (difference < 0)
+                code <= 8'd0;
+            else if (difference > 10'sd255)
+                code <= 8'd255;
+            else
+                code <= difference[7:0];
+            over <= count == COUNT_FULL || n0_latched == COUNT_FULL || difference > 10'sd255;
+            valid <= 1'b1;
+        end
+    end
+
+    assign n0 = n0_latched;
+    assign zero_bad = range ? zero_bad_b : zero_bad_a;
+    assign busy = phase != IDLE || pending;
+
+endmodule
