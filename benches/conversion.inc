@@ -7,7 +7,7 @@
 set num_threads=1
 save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_src) v(out) v(sum)
 let tstep = tclk / 50
-let tmax = tclk / 20
+let tmax = tclk / 10
 tran $&tstep $&t_stop 0 $&tmax
 
 let validn = v(valid) / v(vddd)

@@ -23,20 +23,23 @@ xdown cmp cmp_low vddd vssa level_down
 xbuf_comp comp_pin cmp_low vddd vssd sg13g2_buf_1
 
 * logic inputs
-xbuf_clk clk_in clk vddd vssd sg13g2_buf_1
+* The clock pin feeds its bridge without a kit buffer. A buffer there switches on
+* every edge and triples the run time, and the clock loads nothing analog here.
 xbuf_rst rst_n_in rst_n vddd vssd sg13g2_buf_1
 xbuf_start start_in start vddd vssd sg13g2_buf_1
 xbuf_zero zero_in zero vddd vssd sg13g2_buf_1
 xbuf_range range_b_in range_b vddd vssd sg13g2_buf_1
 
 * switch drivers
-xbuf_reset reset_buf reset_dac vddd vssd sg13g2_buf_1
-xbuf_input input_buf input_dac vddd vssd sg13g2_buf_1
+* reset and input come inverted from the wrapper, so the level shifters' complement
+* outputs carry the true sense.
+xbuf_reset reset_n_buf reset_n_dac vddd vssd sg13g2_buf_1
+xbuf_input input_n_buf input_n_dac vddd vssd sg13g2_buf_1
 xbuf_steer steer_buf steer_dac vddd vssd sg13g2_buf_1
 xbuf_rng range_buf range_dac vddd vssd sg13g2_buf_1
-xup_reset reset_buf rst rstb vddd vdda vssa level_up
-xup_resetg reset_buf rstg rstgb vddd vgoff vssa level_up
-xup_input input_buf ing ingb vddd vgoff vssa level_up
+xup_reset reset_n_buf rstb rst vddd vdda vssa level_up
+xup_resetg reset_n_buf rstgb rstg vddd vgoff vssa level_up
+xup_input input_n_buf ingb ing vddd vgoff vssa level_up
 xup_steer steer_buf steer steerb vddd vdda vssa level_up
 xup_range range_buf rng rngb vddd vdda vssa level_up
 
@@ -44,16 +47,16 @@ xup_range range_buf rng rngb vddd vdda vssa level_up
 .model sequencer_lib d_cosim simulation="$ROOT/build/sequencer/sequencer_cosim.so"
 .model to_logic adc_bridge in_low={vdig/2} in_high={vdig/2}
 .model to_level dac_bridge out_low=0 out_high={vdig}
-abridge_in [clk_in rst_n_in start_in zero_in range_b_in comp_pin]
+abridge_in [clk rst_n_in start_in zero_in range_b_in comp_pin]
 + [d_clk d_rst_n d_start d_zero d_range_b d_comp] to_logic
 asequencer [d_clk d_rst_n d_start d_zero d_range_b d_comp]
-+ [d_reset d_input d_steer d_range d_valid d_over d_zero_bad d_busy
++ [d_reset_n d_input_n d_steer d_range d_valid d_over d_zero_bad d_busy
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +  d_n0_8 d_n0_7 d_n0_6 d_n0_5 d_n0_4 d_n0_3 d_n0_2 d_n0_1 d_n0_0] sequencer_lib
-abridge_out [d_reset d_input d_steer d_range d_valid d_over d_zero_bad d_busy
+abridge_out [d_reset_n d_input_n d_steer d_range d_valid d_over d_zero_bad d_busy
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +  d_n0_8 d_n0_7 d_n0_6 d_n0_5 d_n0_4 d_n0_3 d_n0_2 d_n0_1 d_n0_0]
-+ [reset_dac input_dac steer_dac range_dac valid over zero_bad busy
++ [reset_n_dac input_n_dac steer_dac range_dac valid over zero_bad busy
 +  code7 code6 code5 code4 code3 code2 code1 code0
 +  n0_8 n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0] to_level
 .ends channel

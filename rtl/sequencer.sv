@@ -64,6 +64,10 @@ module sequencer #(
     logic n0_valid_a, n0_valid_b;
     logic zero_bad_a, zero_bad_b;
 
+    // The switch flops hold the open and off senses, so that a flop that powers up at 0 leaves the reset switch
+    // closed and the input on, the idle state, until rst_n has acted.
+    logic reset_open, input_off;
+
     // Synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -124,8 +128,8 @@ module sequencer #(
         if (!rst_n) begin
             phase <= IDLE;
             count <= '0;
-            reset <= 1'b1;
-            input_on <= 1'b1;
+            reset_open <= 1'b0;
+            input_off <= 1'b0;
             steer <= 1'b0;
         end else begin
             phase <= phase_next;
@@ -138,8 +142,8 @@ module sequencer #(
             else
                 count <= count + 9'd1;
 
-            reset <= phase_next == IDLE || phase_next == ZERO_RESET || phase_next == CONVERT_RESET;
-            input_on <= phase_next == IDLE || phase_next == CONVERT_RESET || phase_next == INTEGRATE;
+            reset_open <= !(phase_next == IDLE || phase_next == ZERO_RESET || phase_next == CONVERT_RESET);
+            input_off <= !(phase_next == IDLE || phase_next == CONVERT_RESET || phase_next == INTEGRATE);
             steer <= phase_next == ZERO_DEINTEGRATE || phase_next == DEINTEGRATE;
         end
     end
@@ -224,6 +228,8 @@ module sequencer #(
         end
     end
 
+    assign reset = !reset_open;
+    assign input_on = !input_off;
     assign n0 = n0_latched;
     assign zero_bad = range ? zero_bad_b : zero_bad_a;
     assign busy = phase != IDLE || pending;

@@ -1,11 +1,14 @@
 // d_cosim wrapper for the sequencer, one input and one output vector.
 //
 // d_cosim maps port position k of a vector to bit msb-k, so the XSPICE node lists read in concatenation order.
+// d_cosim holds every output at 0 until the model first evaluates, which includes the operating point. We
+// therefore pass reset and input inverted, so that all zeros is the idle state (reset closed, input on), as it
+// is for the sequencer's own flops before rst_n has acted.
 //
 // | position | in_bits | signal  |   | position | out_bits | signal          |
 // |----------|---------|---------|---|----------|----------|-----------------|
-// | 0        | 5       | clk     |   | 0        | 24       | reset           |
-// | 1        | 4       | rst_n   |   | 1        | 23       | input           |
+// | 0        | 5       | clk     |   | 0        | 24       | reset_n         |
+// | 1        | 4       | rst_n   |   | 1        | 23       | input_n         |
 // | 2        | 3       | start   |   | 2        | 22       | steer           |
 // | 3        | 2       | zero    |   | 3        | 21       | range           |
 // | 4        | 1       | range_b |   | 4        | 20       | valid           |
@@ -43,6 +46,6 @@ module sequencer_cosim (
         .busy(busy)
     );
 
-    assign out_bits = {reset, input_on, steer, range, valid, over, zero_bad, busy, code, n0};
+    assign out_bits = {!reset, !input_on, steer, range, valid, over, zero_bad, busy, code, n0};
 
 endmodule

@@ -21,7 +21,7 @@ abridge [clk_v rst_v start_v zero_v range_v comp_v] [clk rst_n start zero range_
 
 * Sequencer
 adut [clk rst_n start zero range_b comp]
-+ [reset input steer range valid over zero_bad busy
++ [reset_n input_n steer range valid over zero_bad busy
 +  code7 code6 code5 code4 code3 code2 code1 code0
 +  n0_8 n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0] sequencer
 

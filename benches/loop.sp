@@ -1,0 +1,152 @@
+jujrad integrator loop gain by Tian's method
+
+.param vgoff=2.8
+.param tian=0
+
+* PSP's noise node of an off device is all but floating, and with gmin at 1e-18
+* the operating point fails at random. 1e-13 S from every node stabilises it
+* and is far below any conductance that sets the loop.
+.option rshunt=1e13
+
+* One integrator around the real OTA. The loop is broken at the OTA output:
+* vprobe carries the voltage injection and iprobe the current injection.
+* The 1 uA DC pair runs through vprobe and ldc only, so the OTA is unloaded, but
+* their branch currents stay well above abstol, which the operating point needs.
+.subckt loop_copy oo out vdda reset=0 input=1
+xota vref sum oo ibias vdda 0 ota
+vprobe out oo dc 0 ac {1-tian}
+iprobe 0 oo dc 1u ac {tian}
+iprobe_return sum 0 dc 1u
+ibias ibias 0 1u
+
+* reference through its source impedance
+vvref vref_src 0 1.8
+rvref vref_src vref 100
+
+* feedback capacitors and switches
+xcap sum out x cap_bank
+xsw in sum out x vref rst rstb rstg rstgb ing ingb rng rngb vdda 0 switches
+
+* switch gates at their levels
+vrst rst 0 {reset*vdd}
+vrstb rstb 0 {(1-reset)*vdd}
+vrstg rstg 0 {reset*vgoff}
+vrstgb rstgb 0 {(1-reset)*vgoff}
+ving ing 0 {input*vgoff}
+vingb ingb 0 {(1-input)*vgoff}
+vrng rng 0 {range_b*vdd}
+vrngb rngb 0 {(1-range_b)*vdd}
+
+* sensor
+rsensor in vref 1.15e13
+csensor in vref {max(cin,1e-18)}
+
+* wire loads and comparator input
+csum sum 0 20f
+cout out 0 20f
+ccomp out 0 20f
+
+* DC path across the feedback capacitor, its pole sits near 300 Hz. The solver
+* does not find the integrator's operating point through 10 GOhm alone, so the
+* inductor shorts it at DC and is open from a few hertz up.
+rdc sum out 10g
+ldc sum out 1e12
+.ends loop_copy
+
+vdda vdda 0 {vdd}
+
+* integrate, then reset with the input on and off
+xint oo_int out_int vdda loop_copy reset=0 input=1
+xron oo_ron out_ron vdda loop_copy reset=1 input=1
+xroff oo_roff out_roff vdda loop_copy reset=1 input=0
+
+* open-loop gain: unity feedback at DC through the inductor, inn held by 1 F
+xol ol_inp ol_inn ol_out ol_ibias vdda 0 ota
+vol_inp ol_inp ol_ref dc 0 ac {1-tian}
+vol_ref ol_ref 0 1.8
+lol ol_out ol_inn 1e12
+col ol_inn ol_ref 1
+iol ol_ibias 0 1u
+col_load ol_out 0 40f
+
+* transconductance: output held at 1.8 V
+xgm gm_inp gm_ref gm_out gm_ibias vdda 0 ota
+vgm_inp gm_inp gm_ref dc 0 ac {1-tian}
+vgm_ref gm_ref 0 1.8
+vgm_out gm_out 0 1.8
+igm gm_ibias 0 1u
+
+.control
+set num_threads=1
+
+* voltage injection
+op
+ac dec 40 1 10g
+let tv_int = -v(oo_int)/v(out_int)
+let tv_ron = -v(oo_ron)/v(out_ron)
+let tv_roff = -v(oo_roff)/v(out_roff)
+
+* open-loop gain and gm at the first point, 1 Hz
+let a0_db = vdb(ol_out)[0]
+let gm_us = real(i(vgm_out))[0]*1e6
+if (a0_db < 40) | (gm_us < 1)
+  echo "ERROR: open-loop gain or gm out of range"
+  quit 1
+end
+
+* current injection
+alterparam tian=1
+reset
+ac dec 40 1 10g
+let ti_int = (1 + i(v.xint.vprobe))/(-i(v.xint.vprobe))
+let ti_ron = (1 + i(v.xron.vprobe))/(-i(v.xron.vprobe))
+let ti_roff = (1 + i(v.xroff.vprobe))/(-i(v.xroff.vprobe))
+let t_int = (ac1.tv_int*ti_int - 1)/(ac1.tv_int + ti_int + 2)
+let t_ron = (ac1.tv_ron*ti_ron - 1)/(ac1.tv_ron + ti_ron + 2)
+let t_roff = (ac1.tv_roff*ti_roff - 1)/(ac1.tv_roff + ti_roff + 2)
+
+* phase margin at every fall through 0 dB, the worst one kept
+foreach name int ron roff
+  let tcur = t_$name
+  let mag = db(tcur)
+  let phs = 180/pi*cph(tcur)
+  let fr = real(frequency)
+  if abs(phs[0]) > 90
+    echo "ERROR: loop gain of $name is not negative feedback at 1 Hz"
+    quit 1
+  end
+  let npts = length(mag)
+  let pm_min = 1000
+  let f_last = 0
+  let k = 1
+  while k < npts
+    if (mag[k-1] >= 0) & (mag[k] < 0)
+      let frac = mag[k-1]/(mag[k-1] - mag[k])
+      let pm_k = 180 + phs[k-1] + frac*(phs[k] - phs[k-1])
+      if pm_k < pm_min
+        let pm_min = pm_k
+      end
+      let f_last = fr[k-1]*(fr[k]/fr[k-1])^frac
+    end
+    let k = k + 1
+  end
+  if f_last = 0
+    echo "ERROR: loop gain of $name never falls through 0 dB"
+    quit 1
+  end
+  let pm_$name = pm_min
+  let ugf_$name = f_last
+end
+
+let pm_deg = pm_int
+let pm_reset_deg = min(pm_ron, pm_roff)
+let ugf_hz = ugf_int
+let a0_db = ac1.a0_db
+let gm_us = ac1.gm_us
+echo "pm_deg = $&pm_deg"
+echo "pm_reset_deg = $&pm_reset_deg"
+echo "ugf_hz = $&ugf_hz"
+echo "a0_db = $&a0_db"
+echo "gm_us = $&gm_us"
+.endc
+.end
