@@ -34,6 +34,10 @@ module sequencer_tb;
     end
     always @(posedge steer) deintegrations++;
 
+    // Time of the first reset release after a start
+    real started = 0, first_open = 0;
+    always @(negedge reset) if (first_open < started) first_open = $realtime;
+
     task automatic check(input string what, input integer got, input integer want);
         if (got !== want) begin
             $display("FAIL %s: got %0d, want %0d", what, got, want);
@@ -93,6 +97,26 @@ module sequencer_tb;
         check("range B cycles", deintegrations, 2);
         check("range B n0", n0, 23);
         check("range B code", code, 20);
+
+        // Back to range A: a zero cycle in B left no valid N0 for A, so a zero cycle runs first
+        range_b = 1'b0;
+        repeat (10) @(negedge clk);
+        convert(14.5 * PERIOD, 64.5 * PERIOD);
+        check("back to A cycles", deintegrations, 2);
+        check("back to A code", code, 50);
+        convert(0, 64.5 * PERIOD);
+        check("A reuse cycles", deintegrations, 1);
+
+        // Range toggled while idle and set back before the next start: N0 is dropped and the settle wait
+        // runs again from the last change
+        range_b = 1'b1;
+        repeat (100) @(negedge clk);
+        range_b = 1'b0;
+        repeat (3) @(negedge clk);
+        started = $realtime;
+        convert(14.5 * PERIOD, 64.5 * PERIOD);
+        check("toggle cycles", deintegrations, 2);
+        check("toggle wait", first_open >= started + (1536 + 32) * PERIOD, 1);
 
         if (failures == 0) $display("PASS");
         $finish;

@@ -52,8 +52,8 @@ def test_cosim_smoke():
         assert got == want, f"{name} = {got}, expected {want}"
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_icarus_bench(tmp_path):
+    assert shutil.which("iverilog"), "Icarus Verilog is not installed"
     image = tmp_path / "sequencer_tb.vvp"
     subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), "rtl/sequencer.sv", "tests/sequencer_tb.sv"],
