@@ -1,5 +1,6 @@
 * jujrad channel harness, shared by the conversion benches
 * The deck sets tclk, iref_value and range_value, and drives isensor and start.
+.include $ROOT/cells/channel.spice
 
 * supplies
 vdda vdda 0 {vdd}
@@ -23,8 +24,11 @@ cref_out iref 0 1p
 rsensor in vref 1.15e13
 csensor in vref 10p
 
-* logic drive, 1 ns edges through 100 ohm
-vclk clk_s 0 pulse(0 {vdig} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+* logic drive through 100 ohm
+* The clock is a clipped sine with edges of about 0.6 % of a period (6 ns in range
+* A). A pulse source would plant four breakpoints a period, and each one restarts
+* the time step from nothing, which more than doubles the run time.
+bclk clk_s 0 v = {vdig}/2 * (1 + tanh(60 * sin(2*pi*(time/{tclk} - 0.25))))
 rclk clk_s clk 100
 vrst rst_s 0 pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdig})
 rrst rst_s rst_n 100

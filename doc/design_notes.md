@@ -1,0 +1,54 @@
+# Design notes
+
+Each entry is a failure met while building the channel, with its cause and the fix
+that was kept.
+
+## Integrator OTA
+
+- **Open-loop gain read 99 dB instead of 113 dB.** The bench set the DC point through
+  a 1 GOhm resistor, which loaded OUT. The loop bench now closes DC through a large
+  inductor in parallel with the resistor, and moving the resistor to 100 GOhm moves
+  the margins by 0.01 degree.
+- **A plain folded cascode stopped at 90 dB.** The HV devices' intrinsic gain is only
+  100 to 800, and the mirror sat at 0.19 V. Both cascode types are now gain-boosted,
+  which gives about 119 dB at every corner.
+- **Boosting lost 20 dB.** MP3's gate was first tied to the output-side booster,
+  which then steered the left branch through the folding node. MP3 has a matching
+  booster of its own.
+- **The reset loop was unstable (-15 degrees) with 150 fF of compensation.** The
+  T-switch resistance (12 to 20 kOhm) and internal poles near 35 MHz ate the margin
+  at unity feedback. A 1 pF MIM capacitor across the inputs and 1 um mirror devices
+  give 74 degrees or more in reset.
+- **Gain falls above 1.8 V at the output** (109 dB at 2.0 V). Impact ionisation in
+  MN6 carries most of the output conductance there. A 2 um MN6 gained 1.5 dB and cost
+  2 degrees of margin, so it was left at 1 um.
+- **The loop bench's operating point failed at random under gmin 1e-18.** The PSP
+  noise node of an off transistor is nearly floating. The loop bench alone uses
+  rshunt 1e13, a 1 uA DC pair through the probe and an inductor DC path; the
+  figures do not move with rshunt.
+
+## Channel simulation
+
+- **The plan's abstol of 1e-17 A could not run the channel.** Transients stopped with
+  'timestep too small' at clock edges next to XSPICE events and ran twenty times
+  slower where they did run. The benches use abstol 1e-15 A and chgtol 1e-17 C, which
+  is still 20 times below the 20 fA leakage budget and under 0.1 LSB of charge.
+- **The operating point failed with the integrator open.** d_cosim holds every output
+  at 0 until the model first evaluates, and then the sequencer's flops start at 0
+  before rst_n acts. Both made the reset switch open and the input off at the
+  operating point. The switch flops now hold the open and off senses, and the wrapper
+  passes reset and input inverted, so all zeros is the idle state.
+- **A kit buffer on the clock pin tripled the run time**, because it switches on every
+  edge. The clock pin feeds its bridge directly.
+- **A pulse clock caused bursts of nanosecond time steps.** Each of its four
+  breakpoints a period restarts the time step from nothing, and during the zero reset
+  this piled up to 1,000 steps a microsecond. The bench clock is a clipped sine with
+  edges of 0.6 % of a period, which cut the reset phase twentyfold.
+
+## Sequencer build
+
+- **vlnggen names its library after the first source ending in .v**, and with .sv
+  sources it wrote a hidden file named `.so`. The build links the wrapper in as
+  `sequencer_cosim.v`.
+- **ngspice exits 0 when Verilator fails inside vlnggen**, so the build checks that
+  the library exists.
