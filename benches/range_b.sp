@@ -1,0 +1,29 @@
+jujrad range B: zero cycle, then 0.5, 5 and 9.5 pA at 20 kHz
+* Times in counts from reset release; the settle wait after reset is 640 counts.
+.param tclk = 50u
+.param iref_value = 10p
+.param range_value = 1
+.param t_first = {660*tclk}
+.param t_stop = {2520*tclk}
+.csparam t_first = {t_first}
+.csparam t_stop = {t_stop}
+
+* sensor current steps while the input is off
+isensor vref in pwl(0 0.5p {1360*tclk} 0.5p {1361*tclk} 5p {1760*tclk} 5p {1761*tclk} 9.5p)
+
+* one start per conversion, two counts wide; the first also runs the zero cycle
+vstart start_s 0 pwl(0 0
++ {660*tclk} 0 {660*tclk+1n} {vdig} {662*tclk} {vdig} {662*tclk+1n} 0
++ {1400*tclk} 0 {1400*tclk+1n} {vdig} {1402*tclk} {vdig} {1402*tclk+1n} 0
++ {1900*tclk} 0 {1900*tclk+1n} {vdig} {1902*tclk} {vdig} {1902*tclk+1n} 0)
+
+.control
+set names = ( "0p5" "5" "9p5" )
+let ideal = vector(3)
+let ideal[0] = 12.8
+let ideal[1] = 128
+let ideal[2] = 243.2
+.endc
+
+.include $ROOT/benches/conversion.inc
+.end

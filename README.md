@@ -1,0 +1,66 @@
+# jujrad
+
+jujrad is one channel of a diamond dosimeter readout on IHP SG13G2. It turns a
+sensor current into an 8-bit code by dual-slope conversion, in two ranges:
+
+| range | full scale | clock | feedback | integration | LSB |
+|---|---|---|---|---|---|
+| A | 200 pA | 1 MHz | 50 fF | 256 counts | 0.781 pA |
+| B | 10 pA | 20 kHz | 130 fF | 256 counts | 0.039 pA |
+
+The sensor current is integrated on a MIM capacitor for exactly 256 counts, then
+a bench reference current of the same full scale pulls the charge back out while
+a 9-bit counter runs. The count is 256 times the ratio of the two currents, so
+neither the capacitor nor the clock enters the code. Before the first conversion
+in a range, a zero cycle runs with the sensor disconnected. Its count N0 holds
+the comparator pedestal (the threshold sits 60 mV above the reset level, about
+16 counts), the offsets and the constant part of the leakage, and it is
+subtracted from every later conversion in that range. The idea follows the
+dual-slope channel of the doctoral thesis on the DIARAD integrated diamond
+dosimeter readout ASIC (section 9.1, Design), with the offset and leakage
+removed digitally.
+
+```
+ sensor                        +------ cap_bank: 50 fF, +80 fF in range B -------+
+ I || 1.15e13 || 10 pF         +------ reset T-switch, mid node held at vref ----+
+   |                           |                                                  |
+  in --[input switch]-- sum ---+--(-) ota, folded cascode ------------- out ------+--(+) comparator -- level_down -- comp
+                               |   (+) vref                                          (-) vth = vref + 60 mV
+                               +--[steering sink]-- iref pin (bench 200 pA or 10 pA)
+                                        dump -> vref
+ sequencer (SystemVerilog in d_cosim) -- kit buffers -- level_up -- reset, input, steer, range
+```
+
+## Results
+
+The table is filled from `signoff run signoff/jujrad.toml`; every value is on
+the schematic (nothing is drawn yet). See doc/datasheet.md for the run that
+made each figure.
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do the set-up and the checks on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make` | builds the sequencer library and runs a range A conversion at tt, printing the codes |
+| `make test` | what CI runs: builds everything, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending and runs the project's own tests |
+
+The project needs `signoff`, the project's sign-off command, installed on the
+machine with ngspice 45, Verilator, Icarus Verilog and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed
+off. `SIGNOFF OPEN` means every miss is listed in signoff/pending, which CI
+prints.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| cells/ | one block a file, hand-written SPICE; cells/channel.spice wires them |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| benches/ | ngspice decks run by signoff |
+| signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
+| tests/ | the project's own tests, cases/ for inputs written here and faults/ for planted bugs |
+| doc/ | design review findings, design notes and the datasheet |
