@@ -16,11 +16,13 @@ cref iref 0 1p
 * held virtual ground on SUM
 vsum sum vref 0
 
-* steering, 1 MHz counts: steer at 10 us for 256 us, 2 ns edges through 1 kOhm
-vst st_src 0 pwl(0 0 10u 0 10.002u {vdd} 266u {vdd} 266.002u 0)
-vstb stb_src 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 266u 0 266.002u {vdd})
-rst st_src steer 1k
-rstb stb_src steerb 1k
+* steering as in the channel: 1 ns logic edges through 100 ohm, kit buffer, level shifter
+* steer rises at 10 us and falls 256 counts of 1 us later
+vddd vddd 0 {vdig}
+vst st_src 0 pwl(0 0 10u 0 10.001u {vdig} 266u {vdig} 266.001u 0)
+rst st_src st_logic 100
+xbuf st_buf st_logic vddd 0 sg13g2_buf_1
+xup st_buf steer steerb vddd vdda vssa level_up
 
 xsink sum vref iref steer steerb ibias vdda vssa sink
 

@@ -1,0 +1,108 @@
+jujrad switches: input-off charge into a held SUM, off-state current into SUM
+
+.param t_edge = 8u
+.param t_stop = 15.5u
+.csparam t_edge = {t_edge}
+.csparam t_stop = {t_stop}
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdig}
+vgoff_src vgoff_s 0 2.8
+rgoff vgoff_s vgoff 100
+vref_src vref_s 0 1.8
+rref_src vref_s vref 100
+ibias ibias 0 1u
+
+* integrator in range A, reset released at 1 us
+* vfb carries the current of the 50 fF capacitor's OUT plate, so its integral is the
+* charge that SUM has handed to the feedback capacitor.
+xota vref sum out ibias vdda 0 ota
+xcap sum out_fb x cap_bank
+vfb out_fb out 0
+xsw in sum out x vref rst rstb rstg rstgb ing ingb rng rngb vdda 0 switches
+
+* wire loads and comparator input
+csum_wire sum 0 20f
+cout_wire out 0 20f
+ccomp out 0 20f
+
+* sensor, no current
+rsensor in vref 1.15e13
+csensor in vref 10p
+
+* reset and range drive
+vrst rst_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+rrst rst_s rst 1k
+vrstb rstb_s 0 pwl(0 0 1u 0 1.001u {vdd})
+rrstb rstb_s rstb 1k
+vrstg rstg_s 0 pwl(0 2.8 1u 2.8 1.001u 0)
+rrstg rstg_s rstg 1k
+vrstgb rstgb_s 0 pwl(0 0 1u 0 1.001u 2.8)
+rrstgb rstgb_s rstgb 1k
+rrng rng 0 1k
+rrngb vdda rngb 1k
+
+* input drive as in the channel: the level shifter takes the inverted input, so
+* ingb follows it and ing is the complement
+vinput_n input_n_s 0 pulse(0 {vdig} {t_edge} 1n 1n {t_stop} {2*t_stop})
+rinput_n input_n_s input_n 100
+xbuf_input input_n_buf input_n vddd 0 sg13g2_buf_1
+xup_input input_n_buf ingb ing vddd vgoff 0 level_up
+
+* off-state current, one switches copy per case with SUM held at vref
+* Range B, OUT at the bottom of its swing. A PMOS whose gate sits at vref has every
+* terminal at vref and drops out of the sum, so each case isolates one device. The
+* reset NMOS keeps its junction current in every case, so the neutral case is taken
+* off the input and dummy cases. These copies have their own ideal supplies because
+* the operating point fails at ff_hot when they share vref and vgoff with the loop.
+vref_hold vref_held 0 1.8
+vgoff_hold vgoff_held 0 2.8
+vout_low out_low 0 0.8
+vin_high in_high vref_held 15m
+.subckt leak_case sum in rstgb ing ingb vref out_low vdda
+xsw in sum out_low out_low vref 0 vdda 0 rstgb ing ingb vdda 0 vdda 0 switches
+.ends leak_case
+vsum_reset sum_reset vref_held 0
+xleak_reset sum_reset vref_held vgoff_held vref_held vref_held vref_held out_low vdda leak_case
+vsum_input sum_input vref_held 0
+xleak_input sum_input in_high vref_held vref_held vgoff_held vref_held out_low vdda leak_case
+vsum_dummy sum_dummy vref_held 0
+xleak_dummy sum_dummy vref_held vref_held vgoff_held vref_held vref_held out_low vdda leak_case
+vsum_none sum_none vref_held 0
+xleak_none sum_none vref_held vref_held vref_held vref_held vref_held out_low vdda leak_case
+* Every device off at once never happens in one phase, so the total is an upper bound.
+vsum_all sum_all vref_held 0
+xleak_all sum_all in_high vgoff_held vgoff_held vgoff_held vref_held out_low vdda leak_case
+
+.control
+set num_threads=1
+
+* off-state current
+op
+let i_reset_fa = abs(i(vsum_reset)) * 1e15
+let i_input_fa = abs(i(vsum_input) - i(vsum_none)) * 1e15
+let i_dummy_fa = abs(i(vsum_dummy) - i(vsum_none)) * 1e15
+let i_sum_total_fa = abs(i(vsum_all)) * 1e15
+compose i_devices values $&i_reset_fa $&i_input_fa $&i_dummy_fa
+let i_sum_off_fa = vecmax(i_devices)
+echo "i_sum_off_fa = $&i_sum_off_fa"
+echo "i_reset_fa = $&i_reset_fa"
+echo "i_input_fa = $&i_input_fa"
+echo "i_dummy_fa = $&i_dummy_fa"
+echo "i_sum_total_fa = $&i_sum_total_fa"
+
+* input-off edge, less the drift over an equal window after it
+save i(vfb) v(sum) v(out)
+tran 0.1n $&t_stop 0 20n
+let t_a = t_edge - 1u
+let t_b = t_edge + 3u
+let t_c = t_edge + 7u
+meas tran q_edge integ i(vfb) from=$&t_a to=$&t_b
+meas tran q_drift integ i(vfb) from=$&t_b to=$&t_c
+let q_input_off_fc = (q_edge - q_drift) * 1e15
+let q_drift_fc = q_drift * 1e15
+echo "q_input_off_fc = $&q_input_off_fc"
+echo "q_drift_fc = $&q_drift_fc"
+.endc
+.end
