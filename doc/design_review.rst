@@ -31,8 +31,9 @@ Where that test does not exist yet, the entry says so, and the item stands in
      - costs margin, breaks range_a_190pa with R1
      - PMOS input switch with its n-well at vref and a half-width PMOS dummy on
        SUM switched in antiphase (``cells/switches.spice``).
-     - ``range_a`` at every corner. The bench that measures the charge of one
-       input-off edge into a held virtual ground is not built yet.
+     - ``switches`` prints q_input_off_fc at every corner against the project
+       row input_off_charge (0.06 fC); ``range_a`` at every corner. The
+       extracted check waits for the layout.
    * - R3
      - Range B, ff_hot. Gate-induced drain leakage of the HV PMOS devices on
        SUM flows in both cycles and scales the code by Iref/(Iref less the
@@ -40,8 +41,9 @@ Where that test does not exist yet, the entry says so, and the item stands in
      - breaks range_b_9p5pa
      - SUM-side PMOS devices are minimum size, sit in an n-well at vref and are
        turned off at vgoff, 1 V above vref.
-     - ``range_b`` and ``zero_b`` at ff_hot. The off-state current bench of each
-       SUM-side device is not built yet.
+     - ``switches`` at ff_hot, project rows sum_off_current (5 fA a device)
+       and sum_off_current_total (20 fA); ``range_b`` and ``zero_b`` at
+       ff_hot. The run with 50 fA added at SUM is not built yet.
    * - R4
      - One N0 served every range. A zero cycle in range B followed by a 100 pA
        conversion in range A reads about 10 LSB low.
@@ -64,7 +66,8 @@ Where that test does not exist yet, the entry says so, and the item stands in
      - breaks the stability clause
      - The OTA is compensated for the reset loop with the worst SUM parasitics
        and the T-switch resistance.
-     - ``loop`` prints pm_reset_deg, with the input on and off, at every corner.
+     - ``loop`` prints pm_reset_deg, the worse of input on and off, against the
+       project row reset_phase_margin (60 degrees) at every corner.
    * - R7
      - Two 190 pA conversions in a row at ss_cold. The sensor node floats during
        de-integration and eight reset counts do not restore it.
@@ -82,9 +85,12 @@ Where that test does not exist yet, the entry says so, and the item stands in
      - The 10 pF input is sampled twice, a floor of 0.29 fC rms (1.4 LSB rms in
        range A) whatever the OTA does.
      - costs margin in silicon
-     - The noise estimate carries this floor; the OTA is sized to stay under
-       half of it.
-     - The .noise estimate is not built yet.
+     - The noise estimate carries this floor. The OTA does not reach the aim of
+       half of it: a .noise run of the reset state gave 23 uV rms from the OTA
+       against 20 uV for kT/C, because its gm times the input switch
+       resistance is too small, and four times the gm does not fit 20 uA.
+     - A .noise bench in the project is not built yet; the figures come from a
+       scratch run and are listed as an open item.
    * - R10
      - A rerun at lower gmin cannot show the MOS devices' own conductance.
      - cosmetic

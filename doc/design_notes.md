@@ -31,8 +31,10 @@ that was kept.
 
 - **The plan's abstol of 1e-17 A could not run the channel.** Transients stopped with
   'timestep too small' at clock edges next to XSPICE events and ran twenty times
-  slower where they did run. The benches use abstol 1e-15 A and chgtol 1e-17 C, which
-  is still 20 times below the 20 fA leakage budget and under 0.1 LSB of charge.
+  slower where they did run. At 1e-15 A the range B runs at ff_hot still took 20
+  minutes. The benches use abstol 1e-14 A and chgtol 1e-16 C: zero_b at ff_hot read
+  0.092844 pA at 1e-15 A and 0.092909 pA at 1e-14 A, 0.07 fA apart, in 48 s instead of
+  20 minutes, and the switch bench's edge charge moved by under 0.001 fC.
 - **The operating point failed with the integrator open.** d_cosim holds every output
   at 0 until the model first evaluates, and then the sequencer's flops start at 0
   before rst_n acts. Both made the reset switch open and the input off at the
@@ -52,3 +54,26 @@ that was kept.
   `sequencer_cosim.v`.
 - **ngspice exits 0 when Verilator fails inside vlnggen**, so the build checks that
   the library exists.
+
+## Comparator and level shifters
+
+- **The first comparator sizing had too much offset** (sigma 7.5 mV with a 4/1 um
+  pair). An 8/1 um pair with 2/4 um loads gives sigma 5.0 mV and 11.5 fF at its
+  input. The offset only moves the pedestal, which N0 removes.
+- **level_up outputs crossed near the top of the swing** (98 % of vhi, 0.6 ns skew)
+  with strong output PMOS. Weak 0.3/0.8 um output PMOS bring the crossing to 41 to 51 %
+  and the skew under 0.1 ns.
+- **DC sweeps of the HV PMOS do not converge at gmin 1e-18**, so offsets and trip
+  points are taken from slow transients.
+- **Bench sources that carry only leakage stalled the level-shift bench** at the
+  plan's abstol. Its leakage is read as the drop over 1 kOhm against an unloaded copy.
+
+## Switches
+
+- **The input-off charge missed at ff_hot** (-0.063 fC against 0.06 fC) with a 0.6 um
+  input switch. The dummy is already at the minimum HV PMOS width, so the switch was
+  widened to 0.64 um, which nulls the edge within 0.01 fC at every corner. The
+  trim moves by about 0.013 fC per 10 nm and is the knob for the extracted layout.
+- **The leakage copies in the switches bench broke the operating point** at ff_hot
+  while they shared vref and vgoff with the integrator loop. They have sources of
+  their own.
