@@ -1,14 +1,12 @@
 * jujrad conversion measurement: a zero cycle and three conversions sharing it
-* The deck sets the string list names, the vector ideal (codes for 256 Iin/Iref)
-* and t_first, the time of the first start.
+* The deck sets the string list names, the vector ideal (codes for 256 Iin/Iref),
+* t_first (the time of the first start) and the tran arguments as strings.
 .include $ROOT/benches/harness.inc
 
 .control
 set num_threads=1
 save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_src) v(out) v(sum)
-let tstep = tclk / 50
-let tmax = tclk / 10
-tran $&tstep $&t_stop 0 $&tmax
+tran $tran_step $tran_stop 0 $tran_max
 
 let validn = v(valid) / v(vddd)
 let overn = v(over) / v(vddd)

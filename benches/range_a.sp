@@ -4,9 +4,7 @@ jujrad range A: zero cycle, then 10, 100 and 190 pA at 1 MHz
 .param iref_value = 200p
 .param range_value = 0
 .param t_first = {1560*tclk}
-.param t_stop = {3620*tclk}
 .csparam t_first = {t_first}
-.csparam t_stop = {t_stop}
 
 * sensor current steps while the input is off
 isensor vref in pwl(0 10p {2410*tclk} 10p {2411*tclk} 100p {2800*tclk} 100p {2801*tclk} 190p)
@@ -18,6 +16,11 @@ vstart start_s 0 pwl(0 0
 + {3000*tclk} 0 {3000*tclk+1n} {vdig} {3002*tclk} {vdig} {3002*tclk+1n} 0)
 
 .control
+* tran arguments as text: numbers passed through $& come out with an upper-case
+* exponent, which tran misreads, and the run then crawls
+set tran_step = "20n"
+set tran_stop = "3620u"
+set tran_max = "100n"
 set names = ( "10" "100" "190" )
 let ideal = vector(3)
 let ideal[0] = 12.8

@@ -4,9 +4,7 @@ jujrad range B: zero cycle, then 0.5, 5 and 9.5 pA at 20 kHz
 .param iref_value = 10p
 .param range_value = 1
 .param t_first = {660*tclk}
-.param t_stop = {2520*tclk}
 .csparam t_first = {t_first}
-.csparam t_stop = {t_stop}
 
 * sensor current steps while the input is off
 isensor vref in pwl(0 0.5p {1360*tclk} 0.5p {1361*tclk} 5p {1760*tclk} 5p {1761*tclk} 9.5p)
@@ -18,6 +16,11 @@ vstart start_s 0 pwl(0 0
 + {1900*tclk} 0 {1900*tclk+1n} {vdig} {1902*tclk} {vdig} {1902*tclk+1n} 0)
 
 .control
+* tran arguments as text: numbers passed through $& come out with an upper-case
+* exponent, which tran misreads, and the run then crawls
+set tran_step = "1u"
+set tran_stop = "126m"
+set tran_max = "5u"
 set names = ( "0p5" "5" "9p5" )
 let ideal = vector(3)
 let ideal[0] = 12.8

@@ -5,8 +5,6 @@ jujrad zero cycle in range B: N0 less the pedestal, as an input current
 .param iref_value = 10p
 .param range_value = 1
 .param t_first = {660*tclk}
-.param t_stop = {1000*tclk}
-.csparam t_stop = {t_stop}
 .csparam iref_value = {iref_value}
 
 isensor vref in 0
@@ -18,9 +16,8 @@ vstart start_s 0 pwl(0 0
 .control
 set num_threads=1
 save v(n0) v(vddd) v(vth) v(vref) v(xchannel.out) v(xchannel.steer_dac)
-let tstep = tclk / 50
-let tmax = tclk / 20
-tran $&tstep $&t_stop 0 $&tmax
+* tran arguments as text, as in conversion.inc
+tran 1u 50m 0 2.5u
 
 * de-integration window: steer high
 let steern = v(xchannel.steer_dac) / v(vddd)

@@ -33,11 +33,30 @@ removed digitally.
 
 ## Results
 
-The table is filled from `signoff run signoff/jujrad.toml`; every value is on
-the schematic (nothing is drawn yet). See doc/datasheet.md for the run that
-made each figure.
+All figures are on the schematic (no block is drawn yet), from `signoff sim
+signoff/jujrad.toml BENCH` on 2026-12-23 with the configuration of this commit;
+`make test` runs the same benches through `signoff run`.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| range_a_10pa | range_a.err_10 | within 2 LSB | 0.2 | 0.2 | 0.2 |
+| range_a_100pa, conversion_typical | range_a.err_100 | within 2 LSB | 0 | 0 | 0 |
+| range_a_190pa | range_a.err_190 | within 2 LSB | -0.2 | -0.2 | -0.2 |
+| range_b_0p5pa | range_b.err_0p5 | within 2 LSB | 0.2 | 0.2 | -0.8 |
+| range_b_5pa | range_b.err_5 | within 2 LSB | 0 | 1 | -1 |
+| range_b_9p5pa | range_b.err_9p5 | within 2 LSB | -0.2 | 0.8 | -1.2 |
+| zero_cycle_leakage (stretch 0.1 pA) | zero_b.leak_pa | within 0.5 pA | | | 0.093 |
+| sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | -0.021 to -0.002 | | |
+| integrator_phase_margin, worst of cin 0 to 10 pF and both ranges | loop.pm_deg | at least 60 deg | 82.3 | 82.4 | 82.0 |
+| reset_phase_margin (project row) | loop.pm_reset_deg | at least 60 deg | 75.5 | 74.3 | 75.3 |
+| supply_current | range_a.supply_ua | at most 50 uA | 22.9 | | |
+| input_off_charge (project row) | switches.q_input_off_fc | within 0.06 fC | 0.003 | 0.008 | -0.004 |
+| sum_off_current (project row) | switches.i_sum_off_fa | at most 5 fA | | | 0.76 |
+| model_agreement, model_inl, logic and flow rows | | | not built | | |
+
+The range errors move by whole counts between corners because N1 and N0 are both
+counted: the code error is the ideal fraction (12.8, 128, 243.2) plus up to one
+count either way. N0 was 22 in range A and 19 to 21 in range B.
 
 ## Using it
 

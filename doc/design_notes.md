@@ -47,6 +47,11 @@ that was kept.
   this piled up to 1,000 steps a microsecond. The bench clock is a clipped sine with
   edges of 0.6 % of a period, which cut the reset phase twentyfold.
 
+- **range_a at ss_cold ran for over 25 minutes** while a tran written out by hand
+  took 42 s. The tran arguments were passed from vectors with `$&`, which prints
+  them with an upper-case exponent (2E-08), and tran took them for something else,
+  so the step control crawled. The decks now give the tran arguments as text.
+
 ## Sequencer build
 
 - **vlnggen names its library after the first source ending in .v**, and with .sv
