@@ -5,7 +5,7 @@
 
 .control
 set num_threads=1
-save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_src) v(out) v(sum)
+save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_src)
 tran $tran_step $tran_stop 0 $tran_max
 
 let validn = v(valid) / v(vddd)
@@ -13,7 +13,7 @@ let overn = v(over) / v(vddd)
 let zero_badn = v(zero_bad) / v(vddd)
 let k = 0
 foreach name $names
-  unlet tvalid
+  unlet tvalid code_read n0_read over_read
   let rise_count = k + 1
   meas tran tvalid when validn=0.5 rise=$&rise_count
   let tread = tvalid + tclk / 2

@@ -4,7 +4,6 @@ jujrad zero cycle in range B: N0 less the pedestal, as an input current
 .param tclk = 50u
 .param iref_value = 10p
 .param range_value = 1
-.param t_first = {660*tclk}
 .csparam iref_value = {iref_value}
 
 isensor vref in 0
