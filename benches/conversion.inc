@@ -1,12 +1,20 @@
 * jujrad conversion measurement: a zero cycle and three conversions sharing it
-* The deck sets the string list names, the vector ideal (codes for 256 Iin/Iref),
-* t_first (the time of the first start) and the tran arguments as strings.
+* The deck sets the string list names, t_first (the time of the first start) and
+* the tran arguments. Both ranges convert 6.4, 64 and 95 % of full scale.
 .include $ROOT/benches/harness.inc
 
 .control
 set num_threads=1
 save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_src)
+* tran arguments as text: numbers passed through $& come out with an upper-case
+* exponent, which tran misreads, and the run then crawls
 tran $tran_step $tran_stop 0 $tran_max
+
+* ideal codes, 256 Iin/Iref
+let ideal = vector(3)
+let ideal[0] = 12.8
+let ideal[1] = 128
+let ideal[2] = 243.2
 
 let validn = v(valid) / v(vddd)
 let overn = v(over) / v(vddd)

@@ -16,16 +16,10 @@ vstart start_s 0 pwl(0 0
 + {3000*tclk} 0 {3000*tclk+1n} {vdig} {3002*tclk} {vdig} {3002*tclk+1n} 0)
 
 .control
-* tran arguments as text: numbers passed through $& come out with an upper-case
-* exponent, which tran misreads, and the run then crawls
 set tran_step = "20n"
 set tran_stop = "3620u"
 set tran_max = "100n"
 set names = ( "10" "100" "190" )
-let ideal = vector(3)
-let ideal[0] = 12.8
-let ideal[1] = 128
-let ideal[2] = 243.2
 .endc
 
 .include $ROOT/benches/conversion.inc

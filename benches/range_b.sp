@@ -16,16 +16,10 @@ vstart start_s 0 pwl(0 0
 + {1900*tclk} 0 {1900*tclk+1n} {vdig} {1902*tclk} {vdig} {1902*tclk+1n} 0)
 
 .control
-* tran arguments as text: numbers passed through $& come out with an upper-case
-* exponent, which tran misreads, and the run then crawls
 set tran_step = "1u"
 set tran_stop = "126m"
 set tran_max = "5u"
 set names = ( "0p5" "5" "9p5" )
-let ideal = vector(3)
-let ideal[0] = 12.8
-let ideal[1] = 128
-let ideal[2] = 243.2
 .endc
 
 .include $ROOT/benches/conversion.inc

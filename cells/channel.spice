@@ -1,6 +1,6 @@
 * jujrad channel: leaf blocks, level shifters, kit buffers and the sequencer
-* Digital pins are 1.2 V analog nodes: each input passes a kit buffer before its
-* bridge, and each switch control passes a kit buffer and a level shifter after it.
+* Digital pins are 1.2 V analog nodes. Every input but the clock passes a kit buffer
+* before its bridge, and each switch control passes a kit buffer and a level shifter.
 .subckt channel in vref vth iref ibias vgoff vdda vssa vddd vssd
 + clk rst_n start zero range_b
 + code0 code1 code2 code3 code4 code5 code6 code7

@@ -6,8 +6,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "sequencer" / "sequencer_cosim.so"
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
