@@ -59,6 +59,11 @@ pin reaches its new operating point. A change during a sequence aborts it.
 
 ## Blocks
 
+The block figures come from `signoff sim signoff/jujrad.toml BENCH --corner tt` of
+the loop, switches, sink, comparator and level_shift benches on 2026-12-23. The
+OTA's 20 uA is the exception: it was read from a scratch operating-point deck that
+is not in the project.
+
 | block | content | figure at tt |
 |---|---|---|
 | ota | NMOS-input folded cascode, both cascodes gain-boosted, 1 pF across the inputs | 20 uA, A0 119.7 dB, gm 116 uS |
