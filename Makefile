@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 include mk/logic.mk
 
-.PHONY: all convert logic test signoff pytest pending clean
+.PHONY: all convert logic layout test signoff pytest pending clean
 
 all: convert
 
@@ -14,8 +14,17 @@ convert: logic
 
 logic: build/sequencer/sequencer_cosim.so
 
+# drawn blocks, build/gds/CELL.gds
+DRAWN := cap_bank
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/draw.py layout/%.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd cells=$* -r layout/draw.py
+	@test -f $@ || { echo "layout/draw.py did not write $@"; false; }
+
 # Only SIGNOFF PASS or OPEN (every miss listed in signoff/pending) lets this pass.
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -24,7 +24,7 @@ vvref vref_src 0 1.8
 rvref vref_src vref 100
 
 * feedback capacitors and switches
-xcap sum out x cap_bank
+xcap sum out x 0 cap_bank
 xsw in sum out x vref rst rstb rstg rstgb ing ingb rng rngb vdda 0 switches
 
 * switch gates at their levels

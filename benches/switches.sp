@@ -18,7 +18,7 @@ ibias ibias 0 1u
 * vfb carries the current of the 50 fF capacitor's OUT plate, so its integral is the
 * charge that SUM has handed to the feedback capacitor.
 xota vref sum out ibias vdda 0 ota
-xcap sum out_fb x cap_bank
+xcap sum out_fb x 0 cap_bank
 vfb out_fb out 0
 xsw in sum out x vref rst rstb rstg rstgb ing ingb rng rngb vdda 0 switches
 

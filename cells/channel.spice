@@ -9,7 +9,7 @@
 
 * integrator
 xota vref sum out ibias vdda vssa ota
-xcap sum out x cap_bank
+xcap sum out x vssa cap_bank
 xswitch in sum out x vref rst rstb rstg rstgb ing ingb rng rngb vdda vssa switches
 xsink sum vref iref steer steerb ibias vdda vssa sink
 

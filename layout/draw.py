@@ -1,0 +1,149 @@
+# jujrad analog layout: writes build/gds/CELL.gds for the drawn blocks
+# Run from the project root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py [-rd cells=ota,sink]
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+
+# layers
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "MIM": (36, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN_DATATYPE = 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2}
+
+# Source and drain columns of the kit's MOS PCells repeat every l + 0.38 um, the first
+# one 0.07 um in from the Activ edge.
+CONTACT_PITCH_EXTRA = 0.38
+COLUMN_OFFSET = 0.07
+COLUMN_WIDTH = 0.16
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+class Mos:
+    """One placed MOS PCell with the coordinates of its columns and gates."""
+
+    def __init__(self, x, y, w, l, ng):
+        self.x, self.y, self.w, self.l, self.ng = x, y, w, l, ng
+        self.finger = w / ng
+        self.pitch = l + CONTACT_PITCH_EXTRA
+        self.top = y + self.finger
+        self.right = x + 0.3 + ng * self.pitch
+
+    def column(self, k):
+        """x range of source/drain column k, 0 to ng."""
+        left = self.x + COLUMN_OFFSET + k * self.pitch
+        return left, left + COLUMN_WIDTH
+
+    def gate(self, k):
+        left = self.x + COLUMN_OFFSET + COLUMN_WIDTH + 0.11 + k * self.pitch
+        return left, left + self.l
+
+
+class Block:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+
+    def layer(self, name, datatype=None):
+        number, default = LAYERS[name]
+        return self.layout.layer(number, default if datatype is None else datatype)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(layer)).insert(box)
+
+    def wire(self, layer, points, width=None):
+        width = width or METAL_WIDTH[layer]
+        path = pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+        self.cell.shapes(self.layer(layer)).insert(path)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layer(layer, PIN_DATATYPE)).insert(pya.DText(text, x, y))
+
+    def pcell(self, name, params, x, y, rotation=0, mirror=False):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    # devices
+    def mos(self, kind, w, l, ng, x, y):
+        name = {"n": "nmosHV", "p": "pmosHV"}[kind]
+        self.pcell(name, {"w": um(w), "l": um(l), "ng": ng}, x, y)
+        return Mos(x, y, w, l, ng)
+
+    def gate_contact(self, mos, k, side):
+        """Poly pad with one contact beyond the gate end; side +1 above, -1 below."""
+        left, right = mos.gate(k)
+        middle = (left + right) / 2
+        edge = mos.top + 0.18 if side > 0 else mos.y - 0.18
+        pad = 0.31
+        far = edge + side * (0.14 + pad)
+        self.rect("GatPoly", left, edge, right, edge + side * 0.14)
+        self.rect("GatPoly", middle - pad / 2, edge + side * 0.14, middle + pad / 2, far)
+        centre = (edge + side * 0.14 + far) / 2
+        self.rect("Cont", middle - 0.08, centre - 0.08, middle + 0.08, centre + 0.08)
+        self.rect("Metal1", middle - 0.13, centre - 0.13, middle + 0.13, centre + 0.13)
+        return middle, centre
+
+    def via(self, x, y, bottom, top):
+        """Via stack centred at (x, y) from metal bottom up to metal top."""
+        start, stop = METALS.index(bottom), METALS.index(top)
+        for level in range(start, stop):
+            self.rect(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            for metal in (METALS[level], METALS[level + 1]):
+                self.rect(metal, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def substrate_ring(self, x1, y1, x2, y2, width=0.8, net="vssa"):
+        """p+ tap ring on Metal1 around a box, tied to the substrate net."""
+        for bx1, by1, bx2, by2 in ((x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
+                                   (x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)):
+            self.rect("Activ", bx1, by1, bx2, by2)
+            self.rect("pSD", bx1 - 0.03, by1 - 0.03, bx2 + 0.03, by2 + 0.03)
+            self.rect("Metal1", bx1 + 0.1, by1 + 0.1, bx2 - 0.1, by2 - 0.1)
+            self.contacts(bx1 + 0.1, by1 + 0.1, bx2 - 0.1, by2 - 0.1)
+        self.label("Metal1", net, x1 - width / 2, y1 - width / 2)
+
+    def contacts(self, x1, y1, x2, y2, pitch=0.5):
+        """Row or column of contacts inside a Metal1 box."""
+        nx = max(1, int((x2 - x1 - 0.16) / pitch) + 1)
+        ny = max(1, int((y2 - y1 - 0.16) / pitch) + 1)
+        x0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
+        y0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = x0 + i * pitch, y0 + j * pitch
+                self.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+
+# Each block is drawn by draw() in layout/CELL.py.
+def main():
+    wanted = [name for name in globals().get("cells", "").split(",") if name]
+    if not wanted:
+        raise SystemExit("no cells given: klayout -zz -rd cells=ota,sink -r layout/draw.py")
+    os.makedirs("build/gds", exist_ok=True)
+    for name in wanted:
+        draw = __import__(name).draw
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        layout.dbu = 0.001
+        block = Block(layout, name)
+        draw(block)
+        layout.write(f"build/gds/{name}.gds")
+        print(f"wrote build/gds/{name}.gds")
+
+
+main()
