@@ -1,6 +1,6 @@
 * jujrad conversion measurement: a zero cycle and three conversions sharing it
-* The deck sets the string list names, t_first (the time of the first start) and
-* the tran arguments. Both ranges convert 6.4, 64 and 95 % of full scale.
+* The deck sets the string lists names and ideals (256 Iin/Iref for each), t_first
+* (the time of the first start) and the tran arguments.
 .include $ROOT/benches/harness.inc
 
 .control
@@ -9,12 +9,6 @@ save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_
 * tran arguments as text: numbers passed through $& come out with an upper-case
 * exponent, which tran misreads, and the run then crawls
 tran $tran_step $tran_stop 0 $tran_max
-
-* ideal codes, 256 Iin/Iref
-let ideal = vector(3)
-let ideal[0] = 12.8
-let ideal[1] = 128
-let ideal[2] = 243.2
 
 let validn = v(valid) / v(vddd)
 let overn = v(over) / v(vddd)
@@ -30,7 +24,17 @@ foreach name $names
   meas tran over_read find overn at=$&tread
   let code_now = floor(code_read + 0.5)
   let n0_now = floor(n0_read + 0.5)
-  let err = code_now - ideal[k]
+
+  * ideal code of this name, 256 Iin/Iref
+  let index = 0
+  foreach value $ideals
+    if index = k
+      let ideal = $value
+    end
+    let index = index + 1
+  end
+  let err = code_now - ideal
+  let code_$name = code_now
   echo "code_$name = $&code_now"
   echo "err_$name = $&err"
   echo "over_$name = $&over_read"

@@ -2,6 +2,19 @@
 * The deck sets tclk, iref_value and range_value, and drives isensor and start.
 .include $ROOT/cells/channel.spice
 
+* range change
+* None by default. A deck that changes the range sets these after including the
+* harness, because the last definition of a parameter wins.
+.param t_change = 1
+.param tclk_after = {tclk}
+.param range_after = {range_value}
+.param iref_after = {iref_value}
+.param cpin = 1p
+
+* review cases: sensor capacitance and extra current drawn out of SUM
+.param cin = 10p
+.param sum_leak = 0
+
 * supplies
 vdda vdda 0 {vdd}
 vssa vssa 0 0
@@ -16,25 +29,27 @@ rref_src vref_s vref 100
 vth_src vth_s 0 1.86
 rth_src vth_s vth 1k
 ibias ibias 0 1u
-iref iref 0 {iref_value}
+iref iref 0 pwl(0 {iref_value} {t_change} {iref_value} {t_change+1u} {iref_after})
 rref_out iref 0 1e15
-cref_out iref 0 1p
+cref_out iref 0 {cpin}
 
 * diamond sensor, return at vref
 rsensor in vref 1.15e13
-csensor in vref 10p
+csensor in vref {cin}
+isum_leak xchannel.sum 0 {sum_leak}
 
 * logic drive through 100 ohm
 * The clock is a clipped sine with edges of about 0.6 % of a period (6 ns in range
 * A). A pulse source would plant four breakpoints a period, and each one restarts
 * the time step from nothing, which more than doubles the run time.
-bclk clk_s 0 v = {vdig}/2 * (1 + tanh(60 * sin(2*pi*(time/{tclk} - 0.25))))
+bclk clk_s 0 v = {vdig}/2 * (1 + tanh(60 * sin(2*pi*(
++ (time < {t_change} ? time/{tclk} : {t_change/tclk} + (time - {t_change})/{tclk_after}) - 0.25))))
 rclk clk_s clk 100
 vrst rst_s 0 pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdig})
 rrst rst_s rst_n 100
 vzero zero_s 0 0
 rzero zero_s zero 100
-vrange range_s 0 {range_value*vdig}
+vrange range_s 0 pwl(0 {range_value*vdig} {t_change} {range_value*vdig} {t_change+1n} {range_after*vdig})
 rrange range_s range_b 100
 rstart start_s start 100
 

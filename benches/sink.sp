@@ -24,7 +24,7 @@ rst st_src st_logic 100
 xbuf st_buf st_logic vddd 0 sg13g2_buf_1
 xup st_buf steer steerb vddd vdda vssa level_up
 
-xsink sum vref iref steer steerb ibias vdda vssa sink
+xsink sum vref iref iref steer steerb ibias vdda vssa sink
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@
 xota vref sum out ibias vdda vssa ota
 xcap sum out x vssa cap_bank
 xswitch in sum out x vref rst rstb rstg rstgb ing ingb rng rngb vdda vssa switches
-xsink sum vref iref steer steerb ibias vdda vssa sink
+xsink sum vref iref iref steer steerb ibias vdda vssa sink
 
 * estimated wire loads
 csum_wire sum 0 20f
