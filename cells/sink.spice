@@ -12,25 +12,25 @@ XN2 dump steerb c vssa sg13_hv_nmos w=0.3u l=0.45u     ; matches XN1
 
 * cascode on the iref pin
 XN3 c vcas iref vssa sg13_hv_nmos w=1u l=4u            ; long, high output resistance
-XC1 iref vssa cap_cmim w=25.8u l=25.8u                 ; 1 pF, sets the loop's fast end
+XC1 iref vssa cap_cmim w=36.5u l=36.5u                 ; 2 pF, sets the loop's fast end
 
 * pin level, about 0.1 uA into one diode
-XP1 vlevel ibias vdda vdda sg13_hv_pmos w=0.5u l=10u
-XN4 vlevel vlevel vssa vssa sg13_hv_nmos w=1u l=4u
+XP1 vlevel ibias vdda vdda sg13_hv_pmos w=2u l=40u      ; large, the pin follows its noise
+XN4 vlevel vlevel vssa vssa sg13_hv_nmos w=4u l=16u     ; large, the pin follows its noise
 
 * regulating amplifier, PMOS pair
 XP2 tail ibias vdda vdda sg13_hv_pmos w=1u l=6u        ; about 0.3 uA tail
 XP3 mirror vlevel tail vdda sg13_hv_pmos w=4u l=4u     ; long pair, most of the current
 XP4 vcas sense tail vdda sg13_hv_pmos w=4u l=4u
-XN5 mirror mirror vssa vssa sg13_hv_nmos w=1u l=1.5u
-XN6 vcas mirror vssa vssa sg13_hv_nmos w=1u l=1.5u
+XN5 mirror mirror vssa vssa sg13_hv_nmos w=4u l=1.5u    ; short, about 40 dB in all
+XN6 vcas mirror vssa vssa sg13_hv_nmos w=4u l=1.5u
 
 * gate clamp
 * A replica of the cascode, diode connected from the gate to a level of its own.
 * Its source must not sit on vlevel, where its current at 200 pA feeds back into
 * the amplifier's other input and latches the loop.
 XP5 vclamp ibias vdda vdda sg13_hv_pmos w=0.5u l=10u
-XN8 vclamp vclamp vssa vssa sg13_hv_nmos w=1u l=4u    ; matches XN4
+XN8 vclamp vclamp vssa vssa sg13_hv_nmos w=1u l=4u    ; W/L of XN4
 XN7 vcas vcas vclamp vssa sg13_hv_nmos w=1u l=4u       ; replica of XN3
 
 * pin pull-down
