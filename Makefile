@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 include mk/logic.mk
 
-.PHONY: all convert logic layout test signoff pytest pending crossings clean
+.PHONY: all convert logic layout test signoff pytest pending crossings gmin-rerun clean
 
 all: convert
 
@@ -51,6 +51,11 @@ crossings: logic layout
 	  echo "at commit $$(git rev-parse --short HEAD), from build/signoff/jujrad.crossings/spec/table.md."; \
 	  echo "Drawn blocks are simulated extracted, the others as schematics with estimated loads."; echo; \
 	  cat build/signoff/jujrad.crossings/spec/table.md; } > doc/crossings.md
+
+# Off-state currents into SUM at gmin 1e-18 and 1e-20, outside CI
+gmin-rerun: logic layout
+	signoff sim signoff/jujrad.toml switches_off --corner ff_hot --samples 0 --out build/gmin_18
+	signoff sim review/jujrad.gmin.toml switches_off --corner ff_hot --samples 0 --out build/gmin_20
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-jujrad switches: input-off charge into a held SUM, off-state current into SUM
+jujrad switches: input-off charge into a held SUM
 
 .param t_edge = 8u
 .param t_stop = 15.5u
@@ -50,47 +50,8 @@ rinput_n input_n_s input_n 100
 xbuf_input input_n_buf input_n vddd 0 sg13g2_buf_1
 xup_input input_n_buf ingb ing vddd vgoff 0 level_up
 
-* off-state current, one switches copy per case with SUM held at vref
-* Range B, OUT at the bottom of its swing. A PMOS whose gate sits at vref has every
-* terminal at vref and drops out of the sum, so each case isolates one device. The
-* reset NMOS keeps its junction current in every case, so the neutral case is taken
-* off the input and dummy cases. These copies have their own ideal supplies because
-* the operating point fails at ff_hot when they share vref and vgoff with the loop.
-vref_hold vref_held 0 1.8
-vgoff_hold vgoff_held 0 2.8
-vout_low out_low 0 0.8
-vin_high in_high vref_held 15m
-.subckt leak_case sum in rstgb ing ingb vref out_low vdda
-xsw in sum out_low out_low vref 0 vdda 0 rstgb ing ingb vdda 0 vdda 0 switches
-.ends leak_case
-vsum_reset sum_reset vref_held 0
-xleak_reset sum_reset vref_held vgoff_held vref_held vref_held vref_held out_low vdda leak_case
-vsum_input sum_input vref_held 0
-xleak_input sum_input in_high vref_held vref_held vgoff_held vref_held out_low vdda leak_case
-vsum_dummy sum_dummy vref_held 0
-xleak_dummy sum_dummy vref_held vref_held vgoff_held vref_held vref_held out_low vdda leak_case
-vsum_none sum_none vref_held 0
-xleak_none sum_none vref_held vref_held vref_held vref_held vref_held out_low vdda leak_case
-* Every device off at once never happens in one phase, so the total is an upper bound.
-vsum_all sum_all vref_held 0
-xleak_all sum_all in_high vgoff_held vgoff_held vgoff_held vref_held out_low vdda leak_case
-
 .control
 set num_threads=1
-
-* off-state current
-op
-let i_reset_fa = abs(i(vsum_reset)) * 1e15
-let i_input_fa = abs(i(vsum_input) - i(vsum_none)) * 1e15
-let i_dummy_fa = abs(i(vsum_dummy) - i(vsum_none)) * 1e15
-let i_sum_total_fa = abs(i(vsum_all)) * 1e15
-compose i_devices values $&i_reset_fa $&i_input_fa $&i_dummy_fa
-let i_sum_off_fa = vecmax(i_devices)
-echo "i_sum_off_fa = $&i_sum_off_fa"
-echo "i_reset_fa = $&i_reset_fa"
-echo "i_input_fa = $&i_input_fa"
-echo "i_dummy_fa = $&i_dummy_fa"
-echo "i_sum_total_fa = $&i_sum_total_fa"
 
 * input-off edge, less the drift over an equal window after it
 save i(vfb) v(sum) v(out)
