@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 include mk/logic.mk
 
-.PHONY: all convert logic layout test signoff pytest pending crossings gmin-rerun clean
+.PHONY: all convert logic layout test signoff pytest pending crossings gmin-rerun review-runs clean
 
 all: convert
 
@@ -56,6 +56,10 @@ crossings: logic layout
 gmin-rerun: logic layout
 	signoff sim signoff/jujrad.toml switches_off --corner ff_hot --samples 0 --out build/gmin_18
 	signoff sim review/jujrad.gmin.toml switches_off --corner ff_hot --samples 0 --out build/gmin_20
+
+# Range order (R4): a zero cycle and a conversion in range B, then range A, at ff_hot
+review-runs: logic layout
+	signoff sim signoff/jujrad.toml range_order --corner ff_hot --samples 0 --out build/range_order
 
 clean:
 	rm -rf build

@@ -52,6 +52,45 @@ that was kept.
   them with an upper-case exponent (2E-08), and tran took them for something else,
   so the step control crawled. The decks now give the tran arguments as text.
 
+- **The range-change decks stopped before the first code.** From range A to B the zero
+  cycle and the conversion take about 865 counts of 50 us after the start, and a stop
+  time of 76 ms ended 0.2 ms early. d_cosim printed 'XSPICE time is behind vtime' on
+  the way, a warning after a rejected time step, which did not move the codes. The
+  stop time is 80 ms.
+
+## Regulated sink
+
+- **The gate clamp latched the loop at 200 pA.** The replica of the cascode first had
+  its source on vlevel, the amplifier's reference input. At 200 pA its current moved
+  vlevel by about 9 mV for every volt on the gate, a positive loop gain of about 4, and
+  the loop gain read 180 degrees at DC. The replica's source has a level of its own
+  (XN8, XP5).
+- **The sink loop had 56 degrees at 200 pA with nothing on the pin.** The amplifier's
+  output pole sat too close to the crossover. A 1.5 um mirror gives about 40 dB of
+  gain and a higher pole, and a 2 pF pin capacitor instead of 1 pF halves the
+  crossover at the fast end, for at least 71 degrees at every corner.
+- **A pin that starts at VDDA would drain only through the reference**, which takes
+  seconds at 10 pA with 20 pF. A detector on the cascode gate (XN10, XP6) turns on a
+  pull-down (XN9) while the gate sits near ground, which never happens in regulation.
+  At l = 1 um the pull-down leaked 34 fA into the pin at ff_hot, which the sink then
+  passes to SUM as extra current. At 10 um it leaks about 6 fA.
+- **The start-up figure carried a steady offset** of up to 0.9 LSB, the same for every
+  start state, because a window of half a count after the steering edge misses a slow
+  tail of the edge charge. The start-up bench steers a second, settled sink beside the
+  one under test and reads the difference.
+- **The pin follows the amplifier's noise within the loop bandwidth.** The first
+  amplifier put 52 uV rms on the pin in range A and 63 uV in range B with 20 pF on it,
+  mostly flicker noise of the small mirror and level devices. Larger level devices
+  (XN4, XP1) and a 4 um mirror bring it to 36 and 39 uV, which is still 1.5 fC, about
+  8 LSB rms in range A. A lower loop bandwidth would not settle within the waits.
+
+## Benches
+
+- **ngspice's .param knows neither pi nor temper.** The noise bench writes 2 pi as a
+  number and reads the temperature from a behavioural source.
+- **Every .noise analysis opens plots of its own**, so a vector made after one analysis
+  is gone after the next. The noise bench keeps each total as a variable.
+
 ## Sequencer build
 
 - **vlnggen names its library after the first source ending in .v**, and with .sv
@@ -82,3 +121,17 @@ that was kept.
 - **The leakage copies in the switches bench broke the operating point** at ff_hot
   while they shared vref and vgoff with the integrator loop. They have sources of
   their own.
+
+## Layout
+
+- **Gain and gm of the OTA fell on the first extraction** (117.4 to 118.1 dB, gm 3.4 %
+  low). Splitting devices into narrower fingers changes PSP's narrow-width behaviour:
+  two 1 um fingers for MP0 set the tail current 4 % low, half-width booster fingers cost
+  1.3 dB, and 4.25 um MP1/MP2 fingers 0.3 dB. Every finger now keeps the schematic's
+  width, and the extracted gain and gm equal the schematic's.
+- **Via stacks failed the minimum metal area** (M2.d, M3.d, M4.d). A lone 0.30 um pad
+  on a middle metal is under 0.144 um2, so the pads are 0.38 um.
+- **The match found 13 PMOS in the OTA against 12.** The n-tap strip began beside
+  MP1/MP2's outer source column, which floated and split off a device. The strip now
+  covers the column.
+- **A ptap strip ran into the ThickGateOx edge** (TGO.a). It ends 0.6 um inside.
