@@ -25,6 +25,7 @@ METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Met
 CONTACT_PITCH_EXTRA = 0.38
 COLUMN_OFFSET = 0.07
 COLUMN_WIDTH = 0.16
+HALF_PAD = 0.18
 
 
 def um(value):
@@ -98,6 +99,34 @@ class Block:
         self.rect("Cont", middle - 0.08, centre - 0.08, middle + 0.08, centre + 0.08)
         self.rect("Metal1", middle - 0.13, centre - 0.13, middle + 0.13, centre + 0.13)
         return middle, centre
+
+    def strap(self, mos, fingers, side, pads, clear=0.0, bar=False):
+        """Poly strap beyond one end of the listed fingers, contacted at each x in pads."""
+        edge = mos.top + 0.18 if side > 0 else mos.y - 0.18
+        near = edge + side * clear
+        far = near + side * 0.36
+        low, high = min(near, far), max(near, far)
+        centre = (low + high) / 2
+        if clear:
+            for j in fingers:
+                left, right = mos.gate(j)
+                self.rect("GatPoly", left, min(edge, near), right, max(edge, near))
+        gates = [sum(mos.gate(j)) / 2 for j in fingers]
+        xs = list(pads) + (gates if bar else [])
+        left = min([mos.gate(fingers[0])[0]] + [x - HALF_PAD for x in xs])
+        right = max([mos.gate(fingers[-1])[1]] + [x + HALF_PAD for x in xs])
+        self.rect("GatPoly", left, low, right, high)
+        for x in xs:
+            self.rect("Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
+            self.rect("Metal1", x - HALF_PAD, centre - 0.15, x + HALF_PAD, centre + 0.15)
+        if bar:
+            self.rect("Metal1", min(xs) - HALF_PAD, centre - 0.15, max(xs) + HALF_PAD, centre + 0.15)
+        return centre
+
+    def extend(self, mos, k, y):
+        """Column k's Metal1 carried from the Activ edge out to y."""
+        left, right = mos.column(k)
+        self.rect("Metal1", left, min(y, mos.y), right, max(y, mos.top))
 
     def via(self, x, y, bottom, top):
         """Via stack centred at (x, y) from metal bottom up to metal top."""
