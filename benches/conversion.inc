@@ -6,9 +6,17 @@
 .control
 set num_threads=1
 save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_src)
++ v(xchannel.steer_dac) v(xchannel.cmp) v(vdda)
 * tran arguments as text: numbers passed through $& come out with an upper-case
 * exponent, which tran misreads, and the run then crawls
 tran $tran_step $tran_stop 0 $tran_max
+
+* fractional counts: the comparator edge after each steering edge, the zero cycle's first
+let steern = v(xchannel.steer_dac) / v(vddd)
+let cmpn = v(xchannel.cmp) / v(vdda)
+meas tran steer_zero when steern=0.5 rise=1
+meas tran cross_zero when cmpn=0.5 rise=1
+let counts_zero = (cross_zero - steer_zero) / tclk
 
 let validn = v(valid) / v(vddd)
 let overn = v(over) / v(vddd)
@@ -34,6 +42,12 @@ foreach name $names
     let index = index + 1
   end
   let err = code_now - ideal
+  unlet steer_now cross_now
+  let edge_count = k + 2
+  meas tran steer_now when steern=0.5 rise=$&edge_count
+  meas tran cross_now when cmpn=0.5 rise=$&edge_count
+  let frac_err = (cross_now - steer_now) / tclk - counts_zero - ideal
+  echo "frac_err_$name = $&frac_err"
   let code_$name = code_now
   echo "code_$name = $&code_now"
   echo "err_$name = $&err"

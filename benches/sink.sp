@@ -1,5 +1,11 @@
 jujrad sink: charge steered into a held SUM over 256 counts
 
+.param range_b = 0
+.param tclk = {range_b ? 50u : 1u}
+.param iref_value = {range_b ? 10p : 200p}
+.csparam tclk = {tclk}
+.csparam iref_value = {iref_value}
+
 * supplies and bias
 vdda vdda 0 {vdd}
 vssa vssa 0 0
@@ -8,8 +14,8 @@ rvref vref_src vref 100
 xdiode ibias ibias vdda vdda sg13_hv_pmos w=2u l=2u
 ibias ibias 0 1u
 
-* bench reference: 200 pA sink with 1e15 ohm and 1 pF
-iref iref 0 200p
+* bench reference: 200 pA or 10 pA sink with 1e15 ohm and 1 pF
+iref iref 0 {iref_value}
 rref iref 0 1e15
 cref iref 0 1p
 
@@ -17,9 +23,9 @@ cref iref 0 1p
 vsum sum vref 0
 
 * steering as in the channel: 1 ns logic edges through 100 ohm, kit buffer, level shifter
-* steer rises at 10 us and falls 256 counts of 1 us later
+* steer rises after 10 counts and falls 256 counts later
 vddd vddd 0 {vdig}
-vst st_src 0 pwl(0 0 10u 0 10.001u {vdig} 266u {vdig} 266.001u 0)
+vst st_src 0 pwl(0 0 {10*tclk} 0 {10*tclk+1n} {vdig} {266*tclk} {vdig} {266*tclk+1n} 0)
 rst st_src st_logic 100
 xbuf st_buf st_logic vddd 0 sg13g2_buf_1
 xup st_buf steer steerb vddd vdda vssa level_up
@@ -28,9 +34,13 @@ xsink sum vref iref iref steer steerb ibias vdda vssa sink
 
 .control
 set num_threads=1
-tran 2n 290u 0 100n
-meas tran qsum integ i(vsum) from=5u to=285u
-let error_pct = (-qsum / (200p * 256u) - 1) * 100
+let t_stop = 290 * tclk
+let t_max = tclk / 10
+tran 2n $&t_stop 0 $&t_max
+let t_from = 5 * tclk
+let t_to = 285 * tclk
+meas tran qsum integ i(vsum) from=$&t_from to=$&t_to
+let error_pct = (-qsum / (iref_value * 256 * tclk) - 1) * 100
 echo "error_pct = $&error_pct"
 .endc
 .end

@@ -135,3 +135,20 @@ that was kept.
   MP1/MP2's outer source column, which floated and split off a device. The strip now
   covers the column.
 - **A ptap strip ran into the ThickGateOx edge** (TGO.a). It ends 0.6 um inside.
+- **The input-off charge moved by -0.06 fC once the switches were extracted**, which
+  failed at ff_hot. XP5's gate (ing) runs between two SUM strips and couples 34 aF to
+  SUM, against 15 aF from ingb beside XP4. XP4 was trimmed again on the extracted
+  netlist, from 0.64 to 0.71 um, which reads +0.001 to +0.002 fC at the three corners.
+  The extracted slope is 0.0085 fC per 10 nm, because the post-layout model setting
+  shortens the HV PMOS overlap.
+- **A vref line at minimum space added 0.56 fF to SUM.** It sits 0.5 um away.
+- **N-taps inside ThickGateOx need 0.62 um of NWell around them** (NW.e1), not the
+  0.24 um that the kit's ntap1 draws, so every well is widened around its tap.
+- **The sink's row could not simulate the level shifter in its own configuration**,
+  which holds drawn cells only. Its deck steers from 0.2 ns edges through 100 ohm.
+- **vcas wiring cost the sink loop 5 degrees.** A first floor plan ran vcas 29 um
+  across the block, about 0.7 degree a femtofarad at 200 pA with nothing on the pin.
+  The cascode group sits under the amplifier, for 67.8 degrees at ff_hot extracted.
+- **The sink's planted fault stopped biting once the sink was drawn**, because the
+  channel takes the sink from its layout. The fault patches the schematic and the
+  layout alike, as a designer who drew the wrong schematic would.
