@@ -1,6 +1,6 @@
 * jujrad conversion measurement: a zero cycle and three conversions sharing it
-* The deck sets the string list names, t_first (the time of the first start) and
-* the tran arguments. Both ranges convert 6.4, 64 and 95 % of full scale.
+* The deck sets the string lists names and ideal_codes (256 Iin/Iref, one for each
+* conversion), t_first (the time of the first start) and the tran arguments.
 .include $ROOT/benches/harness.inc
 
 .control
@@ -10,11 +10,13 @@ save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_
 * exponent, which tran misreads, and the run then crawls
 tran $tran_step $tran_stop 0 $tran_max
 
-* ideal codes, 256 Iin/Iref
-let ideal = vector(3)
-let ideal[0] = 12.8
-let ideal[1] = 128
-let ideal[2] = 243.2
+* ideal codes from the deck
+let ideal = vector($#ideal_codes)
+let k = 0
+foreach ideal_code $ideal_codes
+  let ideal[k] = $ideal_code
+  let k = k + 1
+end
 
 let validn = v(valid) / v(vddd)
 let overn = v(over) / v(vddd)

@@ -20,6 +20,7 @@ set tran_step = "20n"
 set tran_stop = "3620u"
 set tran_max = "100n"
 set names = ( "10" "100" "190" )
+set ideal_codes = ( "12.8" "128" "243.2" )
 .endc
 
 .include $ROOT/benches/conversion.inc

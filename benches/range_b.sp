@@ -20,6 +20,7 @@ set tran_step = "1u"
 set tran_stop = "126m"
 set tran_max = "5u"
 set names = ( "0p5" "5" "9p5" )
+set ideal_codes = ( "12.8" "128" "243.2" )
 .endc
 
 .include $ROOT/benches/conversion.inc
