@@ -11,8 +11,12 @@ vgoff_src vgoff_s 0 2.8
 rgoff vgoff_s vgoff 100
 
 * references
-vref_src vref_s 0 1.8
-rref_src vref_s vref 100
+* vref is a Norton source. A voltage source there adds a branch current of about
+* 10 pA that ngspice must repeat within abstol between Newton iterations, and
+* behind the OTA's 1 pF input cap and wide input pair that held range B runs at
+* 1 ns steps for minutes.
+ivref_src 0 vref {1.8/100}
+rref_src vref 0 100
 vth_src vth_s 0 1.86
 rth_src vth_s vth 1k
 ibias ibias 0 1u
