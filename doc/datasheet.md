@@ -88,6 +88,9 @@ signoff/jujrad.toml BENCH` on 2026-12-23 with the configuration of this commit;
 | range_b_0p5pa | range_b.err_0p5 | within 2 LSB | 0.2 | 0.2 | -0.8 |
 | range_b_5pa | range_b.err_5 | within 2 LSB | 0 | 1 | -1 |
 | range_b_9p5pa | range_b.err_9p5 | within 2 LSB | -0.2 | 0.8 | -1.2 |
+| range_b_0p1pa (project row) | range_b_low.err_0p1 | within 2 LSB | 0.44 | 0.44 | -0.56 |
+| range_b_2pa (project row) | range_b_low.err_2 | within 2 LSB | 0.8 | 0.8 | -0.2 |
+| range_b_8pa (project row) | range_b_low.err_8 | within 2 LSB | 0.2 | 0.2 | -0.8 |
 | zero_cycle_leakage (stretch 0.1 pA) | zero_b.leak_pa | within 0.5 pA | | | 0.093 |
 | sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | -0.021 to -0.002 | | |
 | integrator_phase_margin, worst of cin 0 to 10 pF and both ranges | loop.pm_deg | at least 60 deg | 82.3 | 82.4 | 82.0 |
@@ -98,8 +101,9 @@ signoff/jujrad.toml BENCH` on 2026-12-23 with the configuration of this commit;
 | model_agreement, model_inl, logic and flow rows | | | not built | | |
 
 The range errors move by whole counts between corners because N1 and N0 are both
-counted: the code error is the ideal fraction (12.8, 128, 243.2) plus up to one
-count either way. N0 was 22 in range A and 19 to 21 in range B.
+counted: the code error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2,
+204.8 in range_b_low) plus up to one count either way. N0 was 22 in range A and
+19 to 21 in range B.
 
 ## Not yet shown
 
