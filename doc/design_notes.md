@@ -51,6 +51,13 @@ that was kept.
   took 42 s. The tran arguments were passed from vectors with `$&`, which prints
   them with an upper-case exponent (2E-08), and tran took them for something else,
   so the step control crawled. The decks now give the tran arguments as text.
+- **Range B at 0.1 pA ran for over 30 minutes.** The bench drove vref from a
+  voltage source behind 100 ohm, and ngspice held that source's branch current of
+  about 10 pA to 1.1e-14 A between Newton iterations, which is 1.1 pV on vref.
+  Behind the OTA's 1 pF input cap and wide input pair, every step above about 3 ns
+  failed that test and was cut by eight, so the run crept at 0.4 to 1.6 ns. vref
+  is now a Norton source (18 mA across the same 100 ohm). range_b_low then needs
+  under 2 minutes of CPU at every corner, and range_b keeps its codes.
 
 ## Sequencer build
 
