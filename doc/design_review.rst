@@ -3,9 +3,12 @@ Plan review findings
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification, and the channel was built with the fixes below. A second reading
-of the plan added S1 and S2. Each finding names the test or run that covers it.
-Where that test does not exist yet, the entry says so, and the item stands in
-``signoff/pending``.
+added S1 and S2, a reading of the layout, model and flow plan added R11 to R14,
+and a reading of the regulated sink cascode added R15 to R18. Each finding names
+the test or run that covers it. Rows of ``signoff/jujrad.toml`` run in CI; the
+make targets run outside CI and their results are recorded here. Where a test
+does not exist yet, or a figure misses its aim, the entry says so and the item
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,17 +26,20 @@ Where that test does not exist yet, the entry says so, and the item stands in
      - breaks range_a_190pa
      - Both terms budgeted together under 1e-5: A0 near 110 dB and CL/gm under
        1.8 ns, with the input pair in weak inversion and little load on OUT.
-     - ``range_a`` at every corner (err_190); ``loop`` prints a0_db and ugf_hz.
-       The run with the input at 0.1 pF against 10 pF is not built yet.
+     - Project row ``range_a_small_input`` (range_a at cin 0.1 pF, every
+       corner); ``ota`` configuration row ``open_loop_gain`` (110 dB, extracted).
+       Both codes read 243 at 190 pA; the fractional error printed by
+       ``range_a`` moved from -0.125 to +0.103 LSB at tt, under 0.5 LSB.
    * - R2
      - Input-off edge. It has no partner in the zero cycle, and an NMOS and
        PMOS pair nulled at one supply leaves about 0.6 LSB at the corners.
      - costs margin, breaks range_a_190pa with R1
      - PMOS input switch with its n-well at vref and a half-width PMOS dummy on
-       SUM switched in antiphase (``cells/switches.spice``).
-     - ``switches`` prints q_input_off_fc at every corner against the project
-       row input_off_charge (0.06 fC); ``range_a`` at every corner. The
-       extracted check waits for the layout.
+       SUM switched in antiphase, trimmed again on the extracted switches (XP4
+       0.71 um).
+     - Project rows ``input_off_charge`` (every corner) and
+       ``input_off_charge_mismatch`` (20 samples at tt), on the extracted
+       switches.
    * - R3
      - Range B, ff_hot. Gate-induced drain leakage of the HV PMOS devices on
        SUM flows in both cycles and scales the code by Iref/(Iref less the
@@ -41,61 +47,131 @@ Where that test does not exist yet, the entry says so, and the item stands in
      - breaks range_b_9p5pa
      - SUM-side PMOS devices are minimum size, sit in an n-well at vref and are
        turned off at vgoff, 1 V above vref.
-     - ``switches`` at ff_hot, project rows sum_off_current (5 fA a device)
-       and sum_off_current_total (20 fA); ``range_b`` and ``zero_b`` at
-       ff_hot. The run with 50 fA added at SUM is not built yet.
+     - Project rows ``sum_off_current`` and ``sum_off_current_total`` (bench
+       ``switches_off``) and the ``switches`` configuration row; project row
+       ``range_b_added_leakage`` (50 fA more drawn out of SUM, ff_hot). At tt
+       the fractional error at 9.5 pA moved from -1.79 to -2.99 LSB, the
+       predicted 1.2 LSB.
    * - R4
      - One N0 served every range. A zero cycle in range B followed by a 100 pA
        conversion in range A reads about 10 LSB low.
      - breaks the range rows in use
      - One N0 for each range with a valid bit, cleared by rst_n and by any
        range change, and the range is latched at start.
-     - ``tests/test_sequencer.py``. The transistor run with a zero cycle in
-       range B and then 100 pA in range A is not built yet.
+     - ``tests/test_sequencer.py``; ``make review-runs`` (bench
+       ``range_order`` at ff_hot, outside CI because it holds the 1 MHz time
+       step for 80 ms).
    * - R5
      - The iref pin is charged only by the reference, so a zero cycle started
        right after a range change or power-up reads a wrong N0.
      - breaks the range rows after a range change
      - The sequencer waits a settle time after rst_n and after any range change
-       (1536 counts in range A, 640 in range B).
-     - ``range_a`` and ``range_b`` start after the wait. The range-change bench
-       is not built yet.
+       (1536 counts in range A, 640 in range B), and the sink's cascode is
+       regulated (R15).
+     - Project rows ``range_change_b_to_a`` and ``range_change_a_to_b``:
+       the range pin, the reference and the clock change together, every
+       corner, 1 and 20 pF on the pin.
    * - R6
      - The zero reset closes the loop at unity with nothing on the input, which
        costs about 40 degrees of phase margin against the integrate phase.
      - breaks the stability clause
      - The OTA is compensated for the reset loop with the worst SUM parasitics
        and the T-switch resistance.
-     - ``loop`` prints pm_reset_deg, the worse of input on and off, against the
-       project row reset_phase_margin (60 degrees) at every corner.
+     - Project row ``reset_phase_margin`` (60 degrees, every corner, extracted
+       OTA, bank and switches).
    * - R7
      - Two 190 pA conversions in a row at ss_cold. The sensor node floats during
        de-integration and eight reset counts do not restore it.
      - costs margin
      - The reset phase lasts 32 counts in both ranges.
-     - The back-to-back 190 pA run is not built yet.
+     - Project row ``back_to_back`` (ss_cold): both codes read 243.
    * - R8
      - zero_b subtracted a pedestal computed for 130 fF, which is off by 1.4
        counts at the bcs capacitor corner.
      - costs margin
      - The pedestal is measured in the same run from the slope of OUT during
        de-integration.
-     - ``zero_b`` at ff_hot (capacitor corner bcs).
+     - ``zero_b`` at ff_hot (capacitor corner bcs); ``make crossings`` runs
+       zero_b with the capacitor corners crossed against the MOS corners
+       (``doc/crossings.md``).
    * - R9
      - The 10 pF input is sampled twice, a floor of 0.29 fC rms (1.4 LSB rms in
        range A) whatever the OTA does.
      - costs margin in silicon
      - The noise estimate carries this floor. The OTA does not reach the aim of
-       half of it: a .noise run of the reset state gave 23 uV rms from the OTA
-       against 20 uV for kT/C, because its gm times the input switch
-       resistance is too small, and four times the gm does not fit 20 uA.
-     - A .noise bench in the project is not built yet; the figures come from a
-       scratch run and are listed as an open item.
+       half of it (23 to 27 uV rms against 10.2 uV), because its gm times the
+       input switch resistance is too small, and four times the gm does not
+       fit 20 uA.
+     - Bench ``noise`` (an estimate from .noise), stretch rows
+       ``ota_noise_share`` and ``conversion_noise`` at every corner. The aim is
+       missed and listed in ``signoff/pending``.
    * - R10
      - A rerun at lower gmin cannot show the MOS devices' own conductance.
      - cosmetic
      - The gmin rerun is said to cover junctions only.
-     - The zero_b rerun at gmin 1e-20 is not built yet.
+     - ``make gmin-rerun``, read as R11.
+   * - R11
+     - The gmin rerun judged on zero_b's figure, which moves in whole counts of
+       39 fA, can neither pass nor fail on 5 fA.
+     - costs margin
+     - The rerun is read on the off-state currents into SUM.
+     - ``make gmin-rerun`` (bench ``switches_off`` at ff_hot, extracted
+       switches, gmin 1e-18 and 1e-20): 0.761 fA both times, every current
+       equal to five digits.
+   * - R12
+     - rstgb rises 2.8 V at every reset release; 0.18 fF from it to SUM is one
+       N0 count in range B.
+     - costs margin (stretch row)
+     - No net that steps by volts runs beside SUM in the drawn switches.
+     - Extracted coupling to SUM: ing 34 aF, rst 25 aF, rstgb 25 aF (0.07 fC
+       at 2.8 V), ingb 15 aF. ``zero_b`` at ff_hot and the stretch row
+       ``zero_cycle_leakage_stretch`` on the extracted core.
+   * - R13
+     - Rout taken from a DC step at node c is solver noise.
+     - costs margin (a flaky model row)
+     - Rout from a linear analysis at the sum port.
+     - Comes with the model bench, which is not built yet.
+   * - R14
+     - The bank's drawn size was stated wrongly.
+     - cosmetic
+     - The plan states the drawn size.
+     - None needed; the bank is 264 um2 with its ring.
+   * - R15
+     - A range change from B to A with a few pF on the iref pin read the first
+       code about 50 LSB high with no flag.
+     - breaks the range rows after a change
+     - Regulated cascode: an amplifier of about 40 dB holds the pin at vlevel,
+       so only the gate moves between ranges.
+     - Project rows ``range_change_b_to_a`` and ``range_change_a_to_b`` (1 and
+       20 pF, every corner). The datasheet states 20 pF as the largest pin
+       capacitance shown.
+   * - R16
+     - The regulating loop sized at 10 pA and 20 pF has little margin at 200 pA
+       on 1 pF.
+     - breaks the stability clause
+     - About 40 dB of gain, a fixed 2 pF MIM on the pin inside the sink (the
+       plan's 1 pF gave 63 degrees before extraction), a short mirror for a
+       high output pole.
+     - Project row ``sink_loop_margin`` (Tian's method, 10 and 200 pA, 0, 1 and
+       20 pF, every corner, extracted sink): at least 67.8 degrees.
+   * - R17
+     - At power-up a pin below its level overshoots and only the reference
+       takes the charge off, past both waits.
+     - breaks the range rows after power-up
+     - A replica of the cascode clamps the gate's upper swing. A pin that starts
+       high is drained by a pull-down that only acts while the gate sits near
+       ground.
+     - Project row ``sink_startup`` (pin at -0.5 V, 0 V and VDDA, gate at either
+       rail, both ranges, 1 and 20 pF, every corner): within 0.06 LSB of a
+       settled sink.
+   * - R18
+     - Within its bandwidth the pin follows the amplifier's noise, and the
+       charge for the pin capacitance comes from SUM.
+     - costs margin in silicon
+     - Large level and mirror devices, 40 dB of gain.
+     - Bench ``noise`` with 20 pF on the pin. The estimate is 36 to 39 uV rms
+       on the pin, 1.5 to 1.7 fC a code, far above the review's 0.1 fC; it is
+       listed in ``signoff/pending``.
    * - S1
      - The input opened and the sink steered on the same clock edge. Steering
        charge reaching the 10 pF input before it opens is lost and has no
@@ -110,4 +186,5 @@ Where that test does not exist yet, the entry says so, and the item stands in
      - breaks the range rows in use
      - Any change of the synchronised range_b pin, idle or busy, clears both N0
        valid bits and restarts the settle wait.
-     - ``tests/test_sequencer.py`` checks the toggle between starts.
+     - ``tests/test_sequencer.py`` checks the toggle between starts; the
+       range-change rows on transistors.
