@@ -5,8 +5,10 @@ dosimeter readout. The sensor current is integrated on a MIM capacitor for 256
 counts and then removed by a bench reference current of the same full scale while
 a 9-bit counter runs. A zero cycle with the sensor disconnected runs first in each
 range, and its count N0 (pedestal, offsets and the constant part of the leakage)
-is subtracted from every conversion that follows. All figures on this page are
-from ngspice on the schematic with estimated wire loads; no block is drawn yet.
+is subtracted from every conversion that follows. The OTA, the capacitor bank, the
+switches and the sink are drawn, and the channel simulates them extracted (C only);
+the comparator, the level shifters and the wiring between blocks stay schematic with
+estimated loads. Every figure below names the view and the run that made it.
 
 ## Operation
 
@@ -39,8 +41,27 @@ steers, so no steering charge can reach the 10 pF sensor, and the zero cycle hol
 the same gap so both cycles integrate leakage for 257 counts.
 
 After rst_n, and after any change of range_b (idle or busy), both N0 are dropped
-and the sequencer waits 1536 counts in range A or 640 in range B, so that the iref
-pin reaches its new operating point. A change during a sequence aborts it.
+and the sequencer waits 1536 counts in range A or 640 in range B, so that the sink
+reaches its new operating point. A change during a sequence aborts it.
+
+## Reference sink
+
+The bench reference is drawn straight out of the iref pin through a cascode, and a
+steering pair passes it either to SUM or to the dump node at vref, so no mirror
+ratio enters the gain. The cascode is regulated: an amplifier of about 40 dB holds
+the pin at an internal level of about 0.62 V, so the pin moves under 1 mV between
+the ranges and only the cascode gate moves. The loop keeps at least 67 degrees of
+phase margin (extracted, every corner) with 0 to 20 pF on the pin besides the
+sink's own 2 pF, and a range change with 20 pF on the pin settles within the wait.
+20 pF is the largest pin capacitance shown by the range-change runs.
+
+At power-up a replica of the cascode clamps the gate's upper swing, so a pin that
+starts low does not overshoot. A pin that starts high, up to VDDA, is pulled down
+within microseconds by a transistor that only conducts while the amplifier holds
+the gate near ground, which never happens in regulation. The reference itself
+must be a sink of 200 pA or 10 pA with a compliance down to about 0.5 V; its
+output resistance must stay above 1e15 ohm, because a lower one is a gain error in
+range B.
 
 ## Pins
 
@@ -49,7 +70,7 @@ pin reaches its new operating point. A change during a sequence aborts it.
 | in | analog | near vref | sensor, return at vref |
 | vref | analog | 1.8 V | integrator reference and dump node |
 | vth | analog | vref + 60 mV | comparator threshold, sets the pedestal of about 16 counts |
-| iref | analog | about 0.9 V | bench reference sink, 200 pA or 10 pA |
+| iref | analog | about 0.62 V, held by the sink | bench reference sink, 200 pA or 10 pA, up to 20 pF shown |
 | ibias | analog | vdda less one PMOS Vgs | 1 uA drawn from the pin |
 | vgoff | analog | 2.8 V | off level of the PMOS gates on SUM |
 | vdda, vssa | supply | 3.0 to 3.6 V | sg13_hv MOS |
