@@ -51,6 +51,12 @@ class Mos:
         left = self.x + COLUMN_OFFSET + COLUMN_WIDTH + 0.11 + k * self.pitch
         return left, left + self.l
 
+    def column_centre(self, k):
+        return sum(self.column(k)) / 2
+
+    def gate_centre(self, k):
+        return sum(self.gate(k)) / 2
+
 
 class Block:
     def __init__(self, layout, name):
@@ -70,6 +76,16 @@ class Block:
         width = width or METAL_WIDTH[layer]
         path = pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
         self.cell.shapes(self.layer(layer)).insert(path)
+
+    def route(self, layer, *points, width=0.3):
+        self.wire(layer, points, width)
+
+    def ptap_strip(self, x1, y1, x2, y2):
+        """p+ substrate tie on Metal1."""
+        self.rect("Activ", x1, y1, x2, y2)
+        self.rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        self.rect("Metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+        self.contacts(x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layer(layer, PIN_DATATYPE)).insert(pya.DText(text, x, y))

@@ -34,33 +34,6 @@ MIM_X, MIM_Y, MIM_SIDE = -1.0, -39.0, 36.5
 IREF_X, IREF_Y = X_CASCODE - 0.8, 1.5
 
 
-def col(mos, k):
-    return sum(mos.column(k)) / 2
-
-
-def gate(mos, j):
-    return sum(mos.gate(j)) / 2
-
-
-def m1(block, *points):
-    block.wire("Metal1", points, 0.3)
-
-
-def m2(block, *points):
-    block.wire("Metal2", points, 0.3)
-
-
-def m3(block, *points):
-    block.wire("Metal3", points, 0.3)
-
-
-def ptap_strip(block, x1, y1, x2, y2):
-    block.rect("Activ", x1, y1, x2, y2)
-    block.rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-    block.rect("Metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
-    block.contacts(x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
-
-
 def draw(block):
     via = block.via
 
@@ -90,7 +63,7 @@ def draw(block):
     block.rect("pSD", -0.18, Y_LEVEL - 0.4, 40.86, 22.4)
 
     # taps
-    ptap_strip(block, -0.5, Y_TAP_N, 41.5, Y_TAP_N + 0.6)
+    block.ptap_strip(-0.5, Y_TAP_N, 41.5, Y_TAP_N + 0.6)
     block.rect("Metal1", 41.0, Y_TAP_N + 0.1, 43.3, Y_TAP_N + 0.5)
     block.pcell("ntap1", {"w": "41u", "l": "1u"}, 0.0, Y_TAP_P)
     block.rect("Metal1", 0.1, Y_TAP_P + 0.1, 40.9, Y_TAP_P + 0.9)
@@ -102,7 +75,7 @@ def draw(block):
     block.rect("Metal1", left, steering.top, right, cascode.y)
 
     # steering ports
-    steer_x, steerb_x = gate(steering, 0) + 0.085, gate(steering, 1) - 0.045
+    steer_x, steerb_x = steering.gate_centre(0) + 0.085, steering.gate_centre(1) - 0.045
     steer_y = block.strap(steering, [0], -1, [steer_x])
     block.strap(steering, [1], -1, [steerb_x])
     block.label("Metal1", "steer", steer_x, steer_y)
@@ -110,8 +83,8 @@ def draw(block):
     # up, away from the gate pads, to meet the Metal1 area rule
     block.extend(steering, 0, 0.62)
     block.extend(steering, 2, 0.62)
-    block.label("Metal1", "sum", col(steering, 0), Y_PAIR + 0.15)
-    block.label("Metal1", "dump", col(steering, 2), Y_PAIR + 0.15)
+    block.label("Metal1", "sum", steering.column_centre(0), Y_PAIR + 0.15)
+    block.label("Metal1", "dump", steering.column_centre(2), Y_PAIR + 0.15)
 
     # iref: cascode source and pull-down drain, up to the top plate
     block.extend(cascode, 0, pulldown.y)
@@ -129,19 +102,19 @@ def draw(block):
     via(plate_x, ring_y, "Metal1", "Metal5")
 
     # vcas: cascode and detector gates, up to the NMOS row and the amplifier
-    vcas_x = gate(detector, 0)
+    vcas_x = detector.gate_centre(0)
     vcas_y = block.strap(cascode, [0], +1, [X_CASCODE + 3.5])
     block.strap(detector, [0], +1, [vcas_x])
-    m1(block, (X_CASCODE + 3.5, vcas_y), (vcas_x, vcas_y))
+    block.route("Metal1", (X_CASCODE + 3.5, vcas_y), (vcas_x, vcas_y))
     via(vcas_x, vcas_y, "Metal1", "Metal2")
-    m2(block, (vcas_x, vcas_y), (vcas_x, Y_VCAS_ROW), (X_VCAS, Y_VCAS_ROW), (X_VCAS, input_pair.y + 0.3))
+    block.route("Metal2", (vcas_x, vcas_y), (vcas_x, Y_VCAS_ROW), (X_VCAS, Y_VCAS_ROW), (X_VCAS, input_pair.y + 0.3))
 
     # drain_on: detector drain and pull-down gate, both pads on one poly bar
-    detector_drain = col(detector, 0)
+    detector_drain = detector.column_centre(0)
     drain_on_y = block.strap(pulldown, [0], +1, [X_DRAIN_ON, detector_drain])
     via(detector_drain, 1.5, "Metal1", "Metal2")
     via(detector_drain, drain_on_y, "Metal1", "Metal2")
-    m2(block, (detector_drain, 1.5), (detector_drain, drain_on_y))
+    block.route("Metal2", (detector_drain, 1.5), (detector_drain, drain_on_y))
 
     # sources up to the ptap strip, XN9's to the right of the vcas riser
     block.extend(detector, 1, Y_TAP_N + 0.3)
@@ -158,7 +131,7 @@ def draw(block):
     vclamp_y = block.strap(clamp, [0], +1, [21.6])
     block.extend(clamp, 1, vclamp_y)
     block.rect("Metal1", 21.6, vclamp_y - 0.15, clamp.column(1)[1], vclamp_y + 0.15)
-    block.strap(clamp, [1], -1, [col(clamp, 2)])
+    block.strap(clamp, [1], -1, [clamp.column_centre(2)])
     block.extend(clamp, 2, Y_VCAS_ROW)
     block.extend(clamp, 0, Y_TAP_N + 0.3)
 
@@ -167,43 +140,43 @@ def draw(block):
     block.extend(mirror, 0, mirror_y)
     block.extend(mirror, 1, Y_TAP_N + 0.3)
     block.extend(mirror, 2, Y_VCAS_ROW)
-    m1(block, (col(clamp, 2), Y_VCAS_ROW), (col(mirror, 2), Y_VCAS_ROW))
-    via(col(mirror, 2), Y_VCAS_ROW, "Metal1", "Metal2")
-    m2(block, (col(mirror, 2), Y_VCAS_ROW), (vcas_x, Y_VCAS_ROW))
+    block.route("Metal1", (clamp.column_centre(2), Y_VCAS_ROW), (mirror.column_centre(2), Y_VCAS_ROW))
+    via(mirror.column_centre(2), Y_VCAS_ROW, "Metal1", "Metal2")
+    block.route("Metal2", (mirror.column_centre(2), Y_VCAS_ROW), (vcas_x, Y_VCAS_ROW))
 
     # vlevel: diode up to XP1 and across to XP3's gate
     via(X_VLEVEL, level_y, "Metal1", "Metal2")
     via(X_VLEVEL, level_bias.y + 1.0, "Metal1", "Metal2")
     via(X_VLEVEL, Y_VLEVEL, "Metal2", "Metal3")
-    m2(block, (X_VLEVEL, level_y), (X_VLEVEL, Y_VLEVEL))
+    block.route("Metal2", (X_VLEVEL, level_y), (X_VLEVEL, Y_VLEVEL))
     vlevel_pad = 30.8
     block.strap(input_pair, [0], -1, [vlevel_pad])
     via(vlevel_pad, Y_VLEVEL, "Metal1", "Metal3")
-    m3(block, (X_VLEVEL, Y_VLEVEL), (vlevel_pad, Y_VLEVEL))
+    block.route("Metal3", (X_VLEVEL, Y_VLEVEL), (vlevel_pad, Y_VLEVEL))
 
     # vclamp: XN8 up to XP5
     via(X_VCLAMP, vclamp_y, "Metal1", "Metal2")
     via(X_VCLAMP, Y_VCLAMP, "Metal2", "Metal3")
-    m2(block, (X_VCLAMP, vclamp_y), (X_VCLAMP, Y_VCLAMP))
-    clamp_bias_drain = col(clamp_bias, 0)
+    block.route("Metal2", (X_VCLAMP, vclamp_y), (X_VCLAMP, Y_VCLAMP))
+    clamp_bias_drain = clamp_bias.column_centre(0)
     via(clamp_bias_drain, clamp_bias.y + 0.25, "Metal1", "Metal3")
-    m3(block, (X_VCLAMP, Y_VCLAMP), (clamp_bias_drain, Y_VCLAMP), (clamp_bias_drain, clamp_bias.y + 0.25))
+    block.route("Metal3", (X_VCLAMP, Y_VCLAMP), (clamp_bias_drain, Y_VCLAMP), (clamp_bias_drain, clamp_bias.y + 0.25))
 
     # drain_on down from the detector load
     via(X_DRAIN_ON, drain_on_y, "Metal1", "Metal2")
     via(X_DRAIN_ON, detector_load.y + 0.15, "Metal1", "Metal2")
-    m2(block, (X_DRAIN_ON, drain_on_y), (X_DRAIN_ON, detector_load.y + 0.15))
+    block.route("Metal2", (X_DRAIN_ON, drain_on_y), (X_DRAIN_ON, detector_load.y + 0.15))
 
     # mirror and vcas down from the input pair
     via(X_MIRROR, mirror_y, "Metal1", "Metal2")
     via(X_MIRROR, input_pair.y + 0.3, "Metal1", "Metal2")
-    m2(block, (X_MIRROR, mirror_y), (X_MIRROR, input_pair.y + 0.3))
+    block.route("Metal2", (X_MIRROR, mirror_y), (X_MIRROR, input_pair.y + 0.3))
     via(X_VCAS, input_pair.y + 0.3, "Metal1", "Metal2")
 
     # tail
-    for x in (col(tail, 1), col(input_pair, 1)):
+    for x in (tail.column_centre(1), input_pair.column_centre(1)):
         via(x, Y_TAIL, "Metal1", "Metal3")
-    m3(block, (col(tail, 1), Y_TAIL), (col(input_pair, 1), Y_TAIL))
+    block.route("Metal3", (tail.column_centre(1), Y_TAIL), (input_pair.column_centre(1), Y_TAIL))
 
     # sense
     sense_x = 35.2
@@ -215,11 +188,11 @@ def draw(block):
     bias_low = block.strap(detector_load, [0], -1, [12.0, X_IBIAS])
     block.strap(clamp_bias, [0], -1, [31.0])
     for x in (12.0, 31.0):
-        m1(block, (x, ibias_y), (x, bias_low))
+        block.route("Metal1", (x, ibias_y), (x, bias_low))
     tail_bias = block.strap(tail, [0], +1, [X_IBIAS])
     via(X_IBIAS, bias_low, "Metal1", "Metal2")
     via(X_IBIAS, tail_bias, "Metal1", "Metal2")
-    m2(block, (X_IBIAS, bias_low), (X_IBIAS, tail_bias))
+    block.route("Metal2", (X_IBIAS, bias_low), (X_IBIAS, tail_bias))
     block.label("Metal1", "ibias", 12.0, ibias_y)
 
     # vdda sources up to the n-tap

@@ -71,9 +71,18 @@ Two commands do the set-up and the checks on a fresh machine:
 | `make` | builds the sequencer library and runs a range A conversion at tt, printing the codes |
 | `make test` | what CI runs: builds everything, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending and runs the project's own tests |
 
+Longer runs stay outside CI and their results are recorded in the docs:
+
+| command | what it does | recorded in |
+|---|---|---|
+| `make layout` | draws the OTA, capacitor bank, switches and sink into build/gds/ with KLayout | |
+| `make crossings` | each block's shortest bench at the crossings of the corner ranges | doc/crossings.md |
+| `make gmin-rerun` | the off-state currents into SUM at gmin 1e-18 and 1e-20 | doc/design_review.rst (R11) |
+| `make review-runs` | a zero cycle and a conversion in range B, then range A, at ff_hot | doc/design_review.rst (R4) |
+
 The project needs `signoff`, the project's sign-off command, installed on the
-machine with ngspice 45, Verilator, Icarus Verilog and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed
+machine with ngspice 45, Verilator, Icarus Verilog, KLayout and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed
 off. `SIGNOFF OPEN` means every miss is listed in signoff/pending, which CI
 prints.
 
@@ -82,8 +91,10 @@ prints.
 | folder | content |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; cells/channel.spice wires them |
+| layout/ | layout/draw.py, run by KLayout, and one drawing script for each drawn block |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks run by signoff |
-| signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
+| signoff/ | the channel's configuration, one analog configuration for each drawn block, the locked limits (an unchanged copy) and the pending list |
+| crossings/, review/ | configurations of the runs outside CI |
 | tests/ | the project's own tests, cases/ for inputs written here and faults/ for planted bugs |
-| doc/ | design review findings, design notes and the datasheet |
+| doc/ | design review findings, design notes, the crossings table and the datasheet |
