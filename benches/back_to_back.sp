@@ -11,7 +11,7 @@ isensor vref in 190p
 
 * first start runs the zero cycle and a conversion, the
 * second comes a few counts after the first code is out (valid near 2425 counts)
-vstart start_s 0 pwl(0 0
+vstart start_s vssa pwl(0 0
 + {1560*tclk} 0 {1560*tclk+1n} {vdig} {1562*tclk} {vdig} {1562*tclk+1n} 0
 + {2430*tclk} 0 {2430*tclk+1n} {vdig} {2432*tclk} {vdig} {2432*tclk+1n} 0)
 

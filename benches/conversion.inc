@@ -6,21 +6,21 @@
 .control
 set num_threads=1
 save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_src)
-+ v(xchannel.steer_dac) v(xchannel.cmp) v(vdda)
++ v(xchannel.steer_dac) v(xchannel.cmp) v(vdda) v(vssa)
 * tran arguments as text: numbers passed through $& come out with an upper-case
 * exponent, which tran misreads, and the run then crawls
 tran $tran_step $tran_stop 0 $tran_max
 
 * fractional counts: the comparator edge after each steering edge, the zero cycle's first
-let steern = v(xchannel.steer_dac) / v(vddd)
-let cmpn = v(xchannel.cmp) / v(vdda)
+let steern = (v(xchannel.steer_dac) - v(vssa)) / (v(vddd) - v(vssa))
+let cmpn = (v(xchannel.cmp) - v(vssa)) / (v(vdda) - v(vssa))
 meas tran steer_zero when steern=0.5 rise=1
 meas tran cross_zero when cmpn=0.5 rise=1
 let counts_zero = (cross_zero - steer_zero) / tclk
 
-let validn = v(valid) / v(vddd)
-let overn = v(over) / v(vddd)
-let zero_badn = v(zero_bad) / v(vddd)
+let validn = (v(valid) - v(vssa)) / (v(vddd) - v(vssa))
+let overn = (v(over) - v(vssa)) / (v(vddd) - v(vssa))
+let zero_badn = (v(zero_bad) - v(vssa)) / (v(vddd) - v(vssa))
 let k = 0
 foreach name $names
   unlet tvalid code_read n0_read over_read

@@ -16,11 +16,16 @@
 .param sum_leak = 0
 
 * supplies
-vdda vdda 0 {vdd}
-vssa vssa 0 0
-vddd vddd 0 {vdig}
-vssd vssd 0 0
-vgoff_src vgoff_s 0 2.8
+* The chip's ground sits 1.8 V below the simulator's, so SUM runs near 0 V. Each
+* kit MIM on SUM carries its current through a 55 mohm top-plate resistor, whose
+* 0.55 pV drop at 10 pA is only about 1250 steps of double precision at 1.8 V, and
+* the round-off there added up to 2 LSB in range B. Every source below returns to vssa.
+.param vground = -1.8
+vground vssa 0 {vground}
+vdda vdda vssa {vdd}
+vddd vddd vssa {vdig}
+vssd vssd vssa 0
+vgoff_src vgoff_s vssa 2.8
 rgoff vgoff_s vgoff 100
 
 * references
@@ -28,32 +33,32 @@ rgoff vgoff_s vgoff 100
 * 10 pA that ngspice must repeat within abstol between Newton iterations, and
 * behind the OTA's 1 pF input cap and wide input pair that held range B runs at
 * 1 ns steps for minutes.
-ivref_src 0 vref {1.8/100}
-rref_src vref 0 100
-vth_src vth_s 0 1.86
+ivref_src vssa vref {1.8/100}
+rref_src vref vssa 100
+vth_src vth_s vssa 1.86
 rth_src vth_s vth 1k
-ibias ibias 0 1u
-iref iref 0 pwl(0 {iref_value} {t_change} {iref_value} {t_change+1u} {iref_after})
-rref_out iref 0 1e15
-cref_out iref 0 {cpin}
+ibias ibias vssa 1u
+iref iref vssa pwl(0 {iref_value} {t_change} {iref_value} {t_change+1u} {iref_after})
+rref_out iref vssa 1e15
+cref_out iref vssa {cpin}
 
 * diamond sensor, return at vref
 rsensor in vref 1.15e13
 csensor in vref {cin}
-isum_leak xchannel.sum 0 {sum_leak}
+isum_leak xchannel.sum vssa {sum_leak}
 
 * logic drive through 100 ohm
 * The clock is a clipped sine with edges of about 0.6 % of a period (6 ns in range
 * A). A pulse source would plant four breakpoints a period, and each one restarts
 * the time step from nothing, which more than doubles the run time.
-bclk clk_s 0 v = {vdig}/2 * (1 + tanh(60 * sin(2*pi*(
+bclk clk_s vssa v = {vdig}/2 * (1 + tanh(60 * sin(2*pi*(
 + (time < {t_change} ? time/{tclk} : {t_change/tclk} + (time - {t_change})/{tclk_after}) - 0.25))))
 rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdig})
+vrst rst_s vssa pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdig})
 rrst rst_s rst_n 100
-vzero zero_s 0 0
+vzero zero_s vssa 0
 rzero zero_s zero 100
-vrange range_s 0 pwl(0 {range_value*vdig} {t_change} {range_value*vdig} {t_change+1n} {range_after*vdig})
+vrange range_s vssa pwl(0 {range_value*vdig} {t_change} {range_value*vdig} {t_change+1n} {range_after*vdig})
 rrange range_s range_b 100
 rstart start_s start 100
 
@@ -65,8 +70,8 @@ xchannel in vref vth iref ibias vgoff vdda vssa vddd vssd
 
 * readout of the output buses, bench only
 bcode code 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
-+ + 32*v(code5) + 64*v(code6) + 128*v(code7)) / {vdig}
++ + 32*v(code5) + 64*v(code6) + 128*v(code7) - 255*v(vssa)) / {vdig}
 bn0 n0 0 v = (v(n0_0) + 2*v(n0_1) + 4*v(n0_2) + 8*v(n0_3) + 16*v(n0_4)
-+ + 32*v(n0_5) + 64*v(n0_6) + 128*v(n0_7) + 256*v(n0_8)) / {vdig}
++ + 32*v(n0_5) + 64*v(n0_6) + 128*v(n0_7) + 256*v(n0_8) - 511*v(vssa)) / {vdig}
 
-.csparam tclk = {tclk}
+.csparam tclk = {tclk_after}

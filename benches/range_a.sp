@@ -10,7 +10,7 @@ jujrad range A: zero cycle, then 10, 100 and 190 pA at 1 MHz
 isensor vref in pwl(0 10p {2410*tclk} 10p {2411*tclk} 100p {2800*tclk} 100p {2801*tclk} 190p)
 
 * one start per conversion, two counts wide; the first also runs the zero cycle
-vstart start_s 0 pwl(0 0
+vstart start_s vssa pwl(0 0
 + {1560*tclk} 0 {1560*tclk+1n} {vdig} {1562*tclk} {vdig} {1562*tclk+1n} 0
 + {2460*tclk} 0 {2460*tclk+1n} {vdig} {2462*tclk} {vdig} {2462*tclk+1n} 0
 + {3000*tclk} 0 {3000*tclk+1n} {vdig} {3002*tclk} {vdig} {3002*tclk+1n} 0)

@@ -12,7 +12,7 @@ jujrad range change from A to B: first code after the wait, 9.5 pA
 
 isensor vref in 9.5p
 
-vstart start_s 0 pwl(0 0 {t_first} 0 {t_first+1n} {vdig} {t_first+100u} {vdig} {t_first+100u+1n} 0)
+vstart start_s vssa pwl(0 0 {t_first} 0 {t_first+1n} {vdig} {t_first+100u} {vdig} {t_first+100u+1n} 0)
 
 .control
 set tran_step = "1u"

@@ -10,7 +10,7 @@ jujrad range B: zero cycle, then 0.5, 5 and 9.5 pA at 20 kHz
 isensor vref in pwl(0 0.5p {1360*tclk} 0.5p {1361*tclk} 5p {1760*tclk} 5p {1761*tclk} 9.5p)
 
 * one start per conversion, two counts wide; the first also runs the zero cycle
-vstart start_s 0 pwl(0 0
+vstart start_s vssa pwl(0 0
 + {660*tclk} 0 {660*tclk+1n} {vdig} {662*tclk} {vdig} {662*tclk+1n} 0
 + {1400*tclk} 0 {1400*tclk+1n} {vdig} {1402*tclk} {vdig} {1402*tclk+1n} 0
 + {1900*tclk} 0 {1900*tclk+1n} {vdig} {1902*tclk} {vdig} {1902*tclk+1n} 0)

@@ -11,7 +11,7 @@ jujrad range B, low inputs: zero cycle, then 0.1, 2 and 8 pA at 20 kHz
 isensor vref in pwl(0 0.1p {1360*tclk} 0.1p {1361*tclk} 2p {1760*tclk} 2p {1761*tclk} 8p)
 
 * one start per conversion, two counts wide; the first also runs the zero cycle
-vstart start_s 0 pwl(0 0
+vstart start_s vssa pwl(0 0
 + {660*tclk} 0 {660*tclk+1n} {vdig} {662*tclk} {vdig} {662*tclk+1n} 0
 + {1400*tclk} 0 {1400*tclk+1n} {vdig} {1402*tclk} {vdig} {1402*tclk+1n} 0
 + {1900*tclk} 0 {1900*tclk+1n} {vdig} {1902*tclk} {vdig} {1902*tclk+1n} 0)

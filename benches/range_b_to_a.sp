@@ -11,7 +11,7 @@ jujrad range change from B to A: first code after the wait, 190 pA
 
 isensor vref in 190p
 
-vstart start_s 0 pwl(0 0 {t_first} 0 {t_first+1n} {vdig} {t_first+2u} {vdig} {t_first+2u+1n} 0)
+vstart start_s vssa pwl(0 0 {t_first} 0 {t_first+1n} {vdig} {t_first+2u} {vdig} {t_first+2u+1n} 0)
 
 .control
 set tran_step = "20n"

@@ -7,19 +7,19 @@ jujrad zero cycle in range B: N0 less the pedestal, as an input current
 .csparam iref_value = {iref_value}
 
 isensor vref in 0
-vstart start_s 0 pwl(0 0
+vstart start_s vssa pwl(0 0
 + {660*tclk} 0 {660*tclk+1n} {vdig} {662*tclk} {vdig} {662*tclk+1n} 0)
 
 .include $ROOT/benches/harness.inc
 
 .control
 set num_threads=1
-save v(n0) v(vddd) v(vth) v(vref) v(xchannel.out) v(xchannel.steer_dac)
+save v(n0) v(vddd) v(vssa) v(vth) v(vref) v(xchannel.out) v(xchannel.steer_dac)
 * tran arguments as text, as in conversion.inc
 tran 1u 50m 0 2.5u
 
 * de-integration window: steer high
-let steern = v(xchannel.steer_dac) / v(vddd)
+let steern = (v(xchannel.steer_dac) - v(vssa)) / (v(vddd) - v(vssa))
 meas tran t_steer_on when steern=0.5 rise=1
 meas tran t_steer_off when steern=0.5 fall=1
 

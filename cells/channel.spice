@@ -1,6 +1,10 @@
 * jujrad channel: leaf blocks, level shifters, kit buffers and the sequencer
 * Digital pins are 1.2 V analog nodes. Every input but the clock passes a kit buffer
 * before its bridge, and each switch control passes a kit buffer and a level shifter.
+* The bridges work in the simulator's absolute volts, so a bench whose ground is not
+* node 0 gives its offset as vground.
+.param vground = 0
+
 .subckt channel in vref vth iref ibias vgoff vdda vssa vddd vssd
 + clk rst_n start zero range_b
 + code0 code1 code2 code3 code4 code5 code6 code7
@@ -45,8 +49,8 @@ xup_range range_buf rng rngb vddd vdda vssa level_up
 
 * sequencer
 .model sequencer_lib d_cosim simulation="$ROOT/build/sequencer/sequencer_cosim.so"
-.model to_logic adc_bridge in_low={vdig/2} in_high={vdig/2}
-.model to_level dac_bridge out_low=0 out_high={vdig}
+.model to_logic adc_bridge in_low={vground+vdig/2} in_high={vground+vdig/2}
+.model to_level dac_bridge out_low={vground} out_high={vground+vdig}
 abridge_in [clk rst_n_in start_in zero_in range_b_in comp_pin]
 + [d_clk d_rst_n d_start d_zero d_range_b d_comp] to_logic
 asequencer [d_clk d_rst_n d_start d_zero d_range_b d_comp]

@@ -60,7 +60,9 @@ stands in ``signoff/pending``.
        range change, and the range is latched at start.
      - ``tests/test_sequencer.py``; ``make review-runs`` (bench
        ``range_order`` at ff_hot, outside CI because it holds the 1 MHz time
-       step for 80 ms).
+       step for 80 ms). On 2026-12-23 the range B code for 5 pA read 127 with
+       N0 16, and the range A code for 100 pA that followed read 128 with a
+       fresh N0 of 20.
    * - R5
      - The iref pin is charged only by the reference, so a zero cycle started
        right after a range change or power-up reads a wrong N0.
@@ -93,7 +95,9 @@ stands in ``signoff/pending``.
        de-integration.
      - ``zero_b`` at ff_hot (capacitor corner bcs); ``make crossings`` runs
        zero_b with the capacitor corners crossed against the MOS corners
-       (``doc/crossings.md``).
+       (``doc/crossings.md``): -0.026 to -0.024 pA at the four crossings. With
+       0.2 pA more drawn out of SUM (``signoff sim ... zero_b --at
+       sum_leak=2e-13``, ff_hot) it moved from -0.024 to -0.208 pA.
    * - R9
      - The 10 pF input is sampled twice, a floor of 0.29 fC rms (1.4 LSB rms in
        range A) whatever the OTA does.

@@ -65,6 +65,18 @@ that was kept.
   the way, a warning after a rejected time step, which did not move the codes. The
   stop time is 80 ms.
 
+- **Range B read 0.7 % low once the OTA was extracted**, 2.2 LSB at 9.5 pA, which failed
+  range_b_9p5pa at every corner. The fractional codes (from the comparator edges) showed
+  a gain error that neither the wiring capacitance, the model's post-layout setting nor
+  tighter tolerances moved, while the matrix solver and a 0 V source at SUM moved it by
+  over 1 LSB. The kit's cap_cmim puts a 55 mohm resistor in series with the top plate,
+  and three MIMs have it on SUM. At 1.8 V the 0.55 pV drop of 10 pA through it is only
+  about 1250 steps of double precision, so the solver resolves that current in steps of
+  7 fA, and the charge round-off adds up over a range B run. The channel benches put the
+  chip's ground 1.8 V below the simulator's, so SUM sits near 0 V, and the extracted and
+  schematic OTA then agree within 0.06 LSB. tests/cases/cmim_series_r.sp shows the
+  round-off on its own.
+
 ## Regulated sink
 
 - **The gate clamp latched the loop at 200 pA.** The replica of the cascode first had
