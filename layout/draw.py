@@ -144,14 +144,15 @@ class Block:
         left, right = mos.column(k)
         self.rect("Metal1", left, min(y, mos.y), right, max(y, mos.top))
 
-    def via(self, x, y, bottom, top):
+    def via(self, x, y, bottom, top, pad=0.38):
         """Via stack centred at (x, y) from metal bottom up to metal top."""
         start, stop = METALS.index(bottom), METALS.index(top)
         # 0.38 um pads: a lone Metal2 to Metal4 pad needs 0.144 um2 (M2.d to M4.d)
+        half = pad / 2
         for level in range(start, stop):
             self.rect(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
             for metal in (METALS[level], METALS[level + 1]):
-                self.rect(metal, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+                self.rect(metal, x - half, y - half, x + half, y + half)
 
     def substrate_ring(self, x1, y1, x2, y2, width=0.8, net="vssa"):
         """p+ tap ring on Metal1 around a box, tied to the substrate net."""

@@ -27,11 +27,8 @@ VREF_LINE = (6.66, 6.82)
 VREF_DROP_X = -0.42
 
 
-def column_centre(mos, k):
-    left, right = mos.column(k)
-    return (left + right) / 2
-
-
+# Every via here meets a wire on both metals, so its pads can stay at 0.3 um, which
+# the tracks are spaced for.
 def riser(block, mos, k, y):
     """Metal1 from column k of a device to height y."""
     left, right = mos.column(k)
@@ -40,14 +37,14 @@ def riser(block, mos, k, y):
 
 def column_to_track(block, mos, k, y):
     riser(block, mos, k, y)
-    block.via(column_centre(mos, k), y, "Metal1", "Metal2")
-    return column_centre(mos, k)
+    block.via(mos.column_centre(k), y, "Metal1", "Metal2", pad=0.3)
+    return mos.column_centre(k)
 
 
 def gate_to_track(block, mos, side, y):
     x, pad_y = block.gate_contact(mos, 0, side)
     block.rect("Metal1", x - 0.08, min(y, pad_y), x + 0.08, max(y, pad_y))
-    block.via(x, y, "Metal1", "Metal2")
+    block.via(x, y, "Metal1", "Metal2", pad=0.3)
     return x
 
 
@@ -100,7 +97,7 @@ def draw(block):
     for mos, k in sum_columns:
         riser(block, mos, k, SUM_STRAP[1])
     block.rect("Metal1", xp4.column(1)[0], SUM_STRAP[0], xn1.column(1)[1], SUM_STRAP[1])
-    block.label("Metal1", "sum", column_centre(xp5, 0), SUM_STRAP[0] + 0.08)
+    block.label("Metal1", "sum", xp5.column_centre(0), SUM_STRAP[0] + 0.08)
 
     # vref line beside the strap, from the well tap
     block.rect("Metal1", 0.68, 5.9, 1.52, VREF_LINE[1])
@@ -110,14 +107,14 @@ def draw(block):
     # vref down the left edge to its track
     block.rect("Metal1", VREF_DROP_X - 0.08, 5.4, 0.84, 5.56)
     block.rect("Metal1", VREF_DROP_X - 0.08, DIFF_TRACKS["vref"], VREF_DROP_X + 0.08, 5.56)
-    block.via(VREF_DROP_X, DIFF_TRACKS["vref"], "Metal1", "Metal2")
+    block.via(VREF_DROP_X, DIFF_TRACKS["vref"], "Metal1", "Metal2", pad=0.3)
     reaches["vref"].append(VREF_DROP_X)
 
     # mid: XP1 to XN1 at device level, then down between the wells to its track
     block.rect("Metal1", xp1.column(1)[0], SUM_ROW_Y + 0.07, xn1.column(0)[1], SUM_ROW_Y + 0.23)
     reaches["mid"].append(column_to_track(block, xn1, 0, DIFF_TRACKS["mid"]))
 
-    block.label("Metal1", "in", column_centre(xp4, 0), SUM_ROW_Y + 0.32)
+    block.label("Metal1", "in", xp4.column_centre(0), SUM_ROW_Y + 0.32)
 
     # tracks
     for net, y in GATE_TRACKS.items():
