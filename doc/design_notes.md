@@ -171,3 +171,12 @@ that was kept.
 - **The sink's planted fault stopped biting once the sink was drawn**, because the
   channel takes the sink from its layout. The fault patches the schematic and the
   layout alike, as a designer who drew the wrong schematic would.
+- **The switches failed M1.b and M2.b once merged with the other blocks**, because the
+  shared via stacks had grown to 0.38 um pads for the OTA's lone middle metals, and the
+  switches' tracks are spaced for 0.3 um pads. The via stack takes its pad size, and
+  the switches, whose vias all meet wires on both metals, keep 0.3 um.
+- **The added-leakage row (R3) first judged the code itself.** With 50 fA more drawn out
+  of SUM the fractional error at 9.5 pA is about -1.4 LSB at ff_hot, and the counters
+  add up to one count either way, so the code read -1.2 in one run and -2.2 in the next
+  after a layout change moved the crossing. The row judges the fractional error, which
+  the counters do not round, against the same 2 LSB.
