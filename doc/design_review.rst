@@ -28,8 +28,8 @@ stands in ``signoff/pending``.
        1.8 ns, with the input pair in weak inversion and little load on OUT.
      - Project row ``range_a_small_input`` (range_a at cin 0.1 pF, every
        corner); ``ota`` configuration row ``open_loop_gain`` (110 dB, extracted).
-       Both codes read 243 at 190 pA; the fractional error printed by
-       ``range_a`` moved from -0.125 to +0.103 LSB at tt, under 0.5 LSB.
+       In the CI run of commit bcea025 the fractional error at 190 pA (tt)
+       moved from -0.126 LSB at 10 pF to +0.14 LSB at 0.1 pF, under 0.5 LSB.
    * - R2
      - Input-off edge. It has no partner in the zero cycle, and an NMOS and
        PMOS pair nulled at one supply leaves about 0.6 LSB at the corners.
@@ -49,9 +49,9 @@ stands in ``signoff/pending``.
        turned off at vgoff, 1 V above vref.
      - Project rows ``sum_off_current`` and ``sum_off_current_total`` (bench
        ``switches_off``) and the ``switches`` configuration row; project row
-       ``range_b_added_leakage`` (50 fA more drawn out of SUM, ff_hot). At tt
-       the fractional error at 9.5 pA moved from -1.79 to -2.99 LSB, the
-       predicted 1.2 LSB.
+       ``range_b_added_leakage`` (50 fA more drawn out of SUM, ff_hot). In the
+       CI run of commit bcea025 the fractional error at 9.5 pA moved from -0.19
+       to -1.40 LSB, the predicted 1.2 LSB.
    * - R4
      - One N0 served every range. A zero cycle in range B followed by a 100 pA
        conversion in range A reads about 10 LSB low.
@@ -103,7 +103,7 @@ stands in ``signoff/pending``.
        range A) whatever the OTA does.
      - costs margin in silicon
      - The noise estimate carries this floor. The OTA does not reach the aim of
-       half of it (23 to 27 uV rms against 10.2 uV), because its gm times the
+       half of it (22 to 27 uV rms against 10.2 uV), because its gm times the
        input switch resistance is too small, and four times the gm does not
        fit 20 uA.
      - Bench ``noise`` (an estimate from .noise), stretch rows
@@ -166,8 +166,8 @@ stands in ``signoff/pending``.
        high is drained by a pull-down that only acts while the gate sits near
        ground.
      - Project row ``sink_startup`` (pin at -0.5 V, 0 V and VDDA, gate at either
-       rail, both ranges, 1 and 20 pF, every corner): within 0.06 LSB of a
-       settled sink.
+       rail, both ranges, 1 and 20 pF, every corner): within 0.006 LSB of a
+       settled sink on the extracted sink.
    * - R18
      - Within its bandwidth the pin follows the amplifier's noise, and the
        charge for the pin capacitance comes from SUM.

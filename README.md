@@ -33,34 +33,50 @@ removed digitally.
 
 ## Results
 
-All figures are on the schematic (no block is drawn yet), from `signoff sim
-signoff/jujrad.toml BENCH` on 2026-12-23 with the configuration of this commit;
-`make test` runs the same benches through `signoff run`.
+All figures are from the `.ci/run` of commit bcea025 on a clean clone on 2026-12-23
+(`signoff run` on each configuration in signoff/, 14.8 minutes on 8 cores), read from
+build/signoff/jujrad/spec/values.csv. "core" means the channel with the OTA, capacitor
+bank, switches and sink extracted (C only) and the comparator, level shifters and kit
+buffers as schematics; "extracted" means the figure's own blocks are all extracted. Where
+a row runs at several points or samples, the worst is given, or the range.
 
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| range_a_10pa | range_a.err_10 | within 2 LSB | 0.2 | 0.2 | 0.2 |
-| range_a_100pa, conversion_typical | range_a.err_100 | within 2 LSB | 0 | 0 | 0 |
-| range_a_190pa | range_a.err_190 | within 2 LSB | -0.2 | -0.2 | -0.2 |
-| range_b_0p5pa | range_b.err_0p5 | within 2 LSB | 0.2 | 0.2 | -0.8 |
-| range_b_5pa | range_b.err_5 | within 2 LSB | 0 | 1 | -1 |
-| range_b_9p5pa | range_b.err_9p5 | within 2 LSB | -0.2 | 0.8 | -1.2 |
-| range_b_0p1pa (project row) | range_b_low.err_0p1 | within 2 LSB | 0.44 | 0.44 | -0.56 |
-| range_b_2pa (project row) | range_b_low.err_2 | within 2 LSB | 0.8 | 0.8 | -0.2 |
-| range_b_8pa (project row) | range_b_low.err_8 | within 2 LSB | 0.2 | 0.2 | -0.8 |
-| zero_cycle_leakage (stretch 0.1 pA) | zero_b.leak_pa | within 0.5 pA | | | 0.093 |
-| sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | -0.021 to -0.002 | | |
-| integrator_phase_margin, worst of cin 0 to 10 pF and both ranges | loop.pm_deg | at least 60 deg | 82.3 | 82.4 | 82.0 |
-| reset_phase_margin (project row) | loop.pm_reset_deg | at least 60 deg | 75.5 | 74.3 | 75.3 |
-| supply_current | range_a.supply_ua | at most 50 uA | 22.9 | | |
-| input_off_charge (project row) | switches.q_input_off_fc | within 0.06 fC | 0.003 | 0.008 | -0.004 |
-| sum_off_current (project row) | switches.i_sum_off_fa | at most 5 fA | | | 0.76 |
-| model_agreement, model_inl, logic and flow rows | | | not built | | |
+| row | figure | limit | view | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| range_a_10pa | range_a.err_10 | within 2 LSB | core | 0.2 | 0.2 | 0.2 |
+| range_a_100pa, conversion_typical | range_a.err_100 | within 2 LSB | core | 0 | 0 | 0 |
+| range_a_190pa | range_a.err_190 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
+| range_b_0p5pa | range_b.err_0p5 | within 2 LSB | core | 0.2 | 0.2 | 0.2 |
+| range_b_5pa | range_b.err_5 | within 2 LSB | core | 0 | 0 | 0 |
+| range_b_9p5pa | range_b.err_9p5 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
+| zero_cycle_leakage (stretch 0.1 pA met) | zero_b.leak_pa | within 0.5 pA | core | | | 0.051 |
+| sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | core | -0.013 to 0.003 | | |
+| integrator_phase_margin, cin 0 to 10 pF, both ranges | loop.pm_deg | at least 60 deg | extracted | 82.8 | 82.9 | 82.5 |
+| supply_current | range_a.supply_ua | at most 50 uA | core | 23.2 | | |
+| reset_phase_margin (project) | loop.pm_reset_deg | at least 60 deg | extracted | 75.9 | 74.6 | 75.7 |
+| input_off_charge (project) | switches.q_input_off_fc | within 0.06 fC | extracted switches | 0.0023 | 0.0017 | 0.0014 |
+| input_off_charge_mismatch, 20 samples (project) | switches.q_input_off_fc | within 0.06 fC | extracted switches | -0.016 to 0.021 | | |
+| sum_off_current, total (project) | switches_off.i_sum_off_fa, i_sum_total_fa | 5 fA, 20 fA | extracted | | | 0.76, 0.75 |
+| sink_loop_margin, 10 and 200 pA, 0 to 20 pF (project) | sink_loop.pm_deg | at least 60 deg | extracted | 69.4 | 70.9 | 67.8 |
+| sink_startup, pin and gate at either rail (project) | sink_startup.err_lsb | within 0.5 LSB | core | 0.0024 | 0.006 | 0.0026 |
+| range_change_b_to_a, 1 and 20 pF (project) | range_b_to_a.err_190 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
+| range_change_a_to_b, 1 and 20 pF (project) | range_a_to_b.err_9p5 | within 2 LSB | core | -0.2 to 0.8 | -0.2 | -0.2 |
+| back_to_back, 190 pA twice (project) | back_to_back.code_step | within 0.5 LSB | core | | 0 | |
+| range_a_small_input, 0.1 pF (project) | range_a.err_190 | within 2 LSB | core | 0.8 | 0.8 | -0.2 |
+| range_b_added_leakage, 50 fA (project) | range_b.frac_err_9p5 | within 2 LSB | core | | | -1.40 |
+| range_a_mismatch, 8 samples (project) | range_a.err_190 | within 2 LSB | core | -0.2 to 0.8 | | |
+| zero_cycle_mismatch, 8 samples (project) | zero_b.leak_pa | within 0.5 pA | core | 0.028 to 0.109 | | |
+| range_b_0p1pa, 2pa, 8pa (project) | range_b_low.err_* | within 2 LSB | core | 0.44, 0.8, 0.2 | -0.56, -0.2, 0.2 | -0.56, -0.2, 0.2 |
+| ota_noise_share (stretch, estimate) | noise.ota_uv | at most 10.2 uV | extracted | 23.6 to 26.4 | 22.3 to 25.2 | 24.7 to 27.4 |
+| conversion_noise, 20 pF on iref (stretch, estimate) | noise.conversion_lsb | at most 2 LSB | extracted | 8.2 (A), 3.5 (B) | 8.3, 3.6 | 8.1, 3.5 |
+| model_agreement, model_inl, logic and flow rows | | | | not built | | |
 
-The range errors move by whole counts between corners because N1 and N0 are both
-counted: the code error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2,
-204.8 in range_b_low) plus up to one count either way. N0 was 22 in range A and
-19 to 21 in range B.
+The range errors move by whole counts because N1 and N0 are both counted: the code
+error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2, 204.8 in range_b_low)
+plus up to one count either way. The conversion benches also print the error before
+the counters round it (frac_err_*), from the comparator edges: -0.13 LSB at 190 pA and
+-0.22 LSB at 9.5 pA at tt. N0 was 21 to 23 in range A and 18 to 21 in range B. Each
+drawn block also passes its own configuration (signoff/ota.toml, cap_bank.toml,
+switches.toml, sink.toml): DRC, LVS and its row on the extracted block.
 
 ## Using it
 

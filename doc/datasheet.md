@@ -80,56 +80,106 @@ range B.
 
 ## Blocks
 
-The block figures come from `signoff sim signoff/jujrad.toml BENCH --corner tt` of
-the loop, switches, sink, comparator and level_shift benches on 2026-12-23. The
-OTA's 20 uA is the exception: it was read from a scratch operating-point deck that
-is not in the project.
+The figures of the four drawn blocks are from the same CI run on their extracted
+netlists. The comparator and level shifter figures are from `signoff sim
+signoff/jujrad.toml BENCH --corner tt` of the comparator and level_shift benches on
+2026-12-23 (schematic; these blocks did not change). The OTA's 20 uA was read from a
+scratch operating-point deck that is not in the project.
 
 | block | content | figure at tt |
 |---|---|---|
-| ota | NMOS-input folded cascode, both cascodes gain-boosted, 1 pF across the inputs | 20 uA, A0 119.7 dB, gm 116 uS |
-| cap_bank | cap_cmim 50 fF SUM to OUT, 80 fF SUM to x | |
-| switches | reset T-switch with mid node at vref, PMOS input switch with dummy, range switches | edge charge 0.003 fC, 0.33 fA off at SUM |
-| sink | steering NMOS pair into a long cascode on the iref pin | error -0.02 % |
+| ota | NMOS-input folded cascode, both cascodes gain-boosted, 1 pF across the inputs | 20 uA, A0 119.7 dB (119.2 to 119.8 over the corners) |
+| cap_bank | cap_cmim 50 fF SUM to OUT, 80 fF SUM to x | 50.8 fF and 131 fF (45.9 and 119 fF at ff_hot, cap bcs) |
+| switches | reset T-switch with mid node at vref, PMOS input switch with dummy, range switches | edge charge 0.0023 fC, 0.76 fA off at SUM at ff_hot |
+| sink | steering NMOS pair, regulated cascode with gate clamp and pull-down, 2 pF on the pin | error -0.083 to -0.043 % over 20 samples with ideal steering edges; 0.58 uA from a scratch operating point |
 | comparator | NMOS pair, PMOS second stage, output inverter | 2.6 uA, 307 ns delay at 4 mV/us |
 | level_up | cross-coupled HV latch with output inverters | 0.7 ns rise, 1.3 ns fall, 0.06 ns skew |
 | level_down | two HV inverters on vddd | 0.3 ns |
 
 ## Results
 
-All figures are on the schematic (no block is drawn yet), from `signoff sim
-signoff/jujrad.toml BENCH` on 2026-12-23 with the configuration of this commit;
-`make test` runs the same benches through `signoff run`.
+All figures are from the `.ci/run` of commit bcea025 on a clean clone on 2026-12-23
+(`signoff run` on each configuration in signoff/, 14.8 minutes on 8 cores), read from
+build/signoff/jujrad/spec/values.csv. "core" means the channel with the OTA, capacitor
+bank, switches and sink extracted (C only) and the comparator, level shifters and kit
+buffers as schematics; "extracted" means the figure's own blocks are all extracted. Where
+a row runs at several points or samples, the worst is given, or the range.
 
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| range_a_10pa | range_a.err_10 | within 2 LSB | 0.2 | 0.2 | 0.2 |
-| range_a_100pa, conversion_typical | range_a.err_100 | within 2 LSB | 0 | 0 | 0 |
-| range_a_190pa | range_a.err_190 | within 2 LSB | -0.2 | -0.2 | -0.2 |
-| range_b_0p5pa | range_b.err_0p5 | within 2 LSB | 0.2 | 0.2 | -0.8 |
-| range_b_5pa | range_b.err_5 | within 2 LSB | 0 | 1 | -1 |
-| range_b_9p5pa | range_b.err_9p5 | within 2 LSB | -0.2 | 0.8 | -1.2 |
-| range_b_0p1pa (project row) | range_b_low.err_0p1 | within 2 LSB | 0.44 | 0.44 | -0.56 |
-| range_b_2pa (project row) | range_b_low.err_2 | within 2 LSB | 0.8 | 0.8 | -0.2 |
-| range_b_8pa (project row) | range_b_low.err_8 | within 2 LSB | 0.2 | 0.2 | -0.8 |
-| zero_cycle_leakage (stretch 0.1 pA) | zero_b.leak_pa | within 0.5 pA | | | 0.093 |
-| sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | -0.021 to -0.002 | | |
-| integrator_phase_margin, worst of cin 0 to 10 pF and both ranges | loop.pm_deg | at least 60 deg | 82.3 | 82.4 | 82.0 |
-| reset_phase_margin (project row) | loop.pm_reset_deg | at least 60 deg | 75.5 | 74.3 | 75.3 |
-| supply_current | range_a.supply_ua | at most 50 uA | 22.9 | | |
-| input_off_charge (project row) | switches.q_input_off_fc | within 0.06 fC | 0.003 | 0.008 | -0.004 |
-| sum_off_current (project row) | switches.i_sum_off_fa | at most 5 fA | | | 0.76 |
-| model_agreement, model_inl, logic and flow rows | | | not built | | |
+| row | figure | limit | view | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| range_a_10pa | range_a.err_10 | within 2 LSB | core | 0.2 | 0.2 | 0.2 |
+| range_a_100pa, conversion_typical | range_a.err_100 | within 2 LSB | core | 0 | 0 | 0 |
+| range_a_190pa | range_a.err_190 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
+| range_b_0p5pa | range_b.err_0p5 | within 2 LSB | core | 0.2 | 0.2 | 0.2 |
+| range_b_5pa | range_b.err_5 | within 2 LSB | core | 0 | 0 | 0 |
+| range_b_9p5pa | range_b.err_9p5 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
+| zero_cycle_leakage (stretch 0.1 pA met) | zero_b.leak_pa | within 0.5 pA | core | | | 0.051 |
+| sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | core | -0.013 to 0.003 | | |
+| integrator_phase_margin, cin 0 to 10 pF, both ranges | loop.pm_deg | at least 60 deg | extracted | 82.8 | 82.9 | 82.5 |
+| supply_current | range_a.supply_ua | at most 50 uA | core | 23.2 | | |
+| reset_phase_margin (project) | loop.pm_reset_deg | at least 60 deg | extracted | 75.9 | 74.6 | 75.7 |
+| input_off_charge (project) | switches.q_input_off_fc | within 0.06 fC | extracted switches | 0.0023 | 0.0017 | 0.0014 |
+| input_off_charge_mismatch, 20 samples (project) | switches.q_input_off_fc | within 0.06 fC | extracted switches | -0.016 to 0.021 | | |
+| sum_off_current, total (project) | switches_off.i_sum_off_fa, i_sum_total_fa | 5 fA, 20 fA | extracted | | | 0.76, 0.75 |
+| sink_loop_margin, 10 and 200 pA, 0 to 20 pF (project) | sink_loop.pm_deg | at least 60 deg | extracted | 69.4 | 70.9 | 67.8 |
+| sink_startup, pin and gate at either rail (project) | sink_startup.err_lsb | within 0.5 LSB | core | 0.0024 | 0.006 | 0.0026 |
+| range_change_b_to_a, 1 and 20 pF (project) | range_b_to_a.err_190 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
+| range_change_a_to_b, 1 and 20 pF (project) | range_a_to_b.err_9p5 | within 2 LSB | core | -0.2 to 0.8 | -0.2 | -0.2 |
+| back_to_back, 190 pA twice (project) | back_to_back.code_step | within 0.5 LSB | core | | 0 | |
+| range_a_small_input, 0.1 pF (project) | range_a.err_190 | within 2 LSB | core | 0.8 | 0.8 | -0.2 |
+| range_b_added_leakage, 50 fA (project) | range_b.frac_err_9p5 | within 2 LSB | core | | | -1.40 |
+| range_a_mismatch, 8 samples (project) | range_a.err_190 | within 2 LSB | core | -0.2 to 0.8 | | |
+| zero_cycle_mismatch, 8 samples (project) | zero_b.leak_pa | within 0.5 pA | core | 0.028 to 0.109 | | |
+| range_b_0p1pa, 2pa, 8pa (project) | range_b_low.err_* | within 2 LSB | core | 0.44, 0.8, 0.2 | -0.56, -0.2, 0.2 | -0.56, -0.2, 0.2 |
+| ota_noise_share (stretch, estimate) | noise.ota_uv | at most 10.2 uV | extracted | 23.6 to 26.4 | 22.3 to 25.2 | 24.7 to 27.4 |
+| conversion_noise, 20 pF on iref (stretch, estimate) | noise.conversion_lsb | at most 2 LSB | extracted | 8.2 (A), 3.5 (B) | 8.3, 3.6 | 8.1, 3.5 |
+| model_agreement, model_inl, logic and flow rows | | | | not built | | |
 
-The range errors move by whole counts between corners because N1 and N0 are both
-counted: the code error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2,
-204.8 in range_b_low) plus up to one count either way. N0 was 22 in range A and
-19 to 21 in range B.
+The range errors move by whole counts because N1 and N0 are both counted: the code
+error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2, 204.8 in range_b_low)
+plus up to one count either way. The conversion benches also print the error before
+the counters round it (frac_err_*), from the comparator edges: -0.13 LSB at 190 pA and
+-0.22 LSB at 9.5 pA at tt. N0 was 21 to 23 in range A and 18 to 21 in range B. Each
+drawn block also passes its own configuration (signoff/ota.toml, cap_bank.toml,
+switches.toml, sink.toml): DRC, LVS and its row on the extracted block.
+
+## Noise estimate
+
+Transient runs are noiseless, so the noise of a code is an estimate from .noise (bench
+noise, in the CI run above). The 10 pF input is sampled at reset release and at
+input-off, which gives 0.39 to 0.47 fC rms with the OTA's share, about 2.1 LSB rms in
+range A and 0.9 LSB in range B. The kT/C floor alone is 0.29 fC. With 20 pF on the iref
+pin the pin follows the sink amplifier's noise within the loop bandwidth, and the
+charge for that capacitance comes from SUM: 1.6 to 1.7 fC rms a code, which brings
+the estimate to about 8 LSB rms in range A and 3.5 LSB in range B. With 1 pF on the
+pin the estimate is about 2.9 and 1.1 LSB (a `signoff sim` of the noise bench at
+cpin 1 pF, tt). The comparator's noise is not included. Both aims of the plan (the
+OTA under half of the kT/C floor and the sink's share under 0.1 fC) are missed and
+stand in signoff/pending.
+
+## Layout
+
+The OTA, the capacitor bank, the switches and the sink are drawn by layout/draw.py
+with the kit's PCells, every wire at coordinates written in the script. Each block
+passes the kit's KLayout DRC deck and the LVS match in a configuration of its own
+(signoff/CELL.toml), and the channel simulates the C-only extraction. The comparator,
+the level shifters and the wiring between the blocks are not drawn, so the channel
+keeps its estimated loads of 20 fF on SUM and on OUT.
+
+| block | area | placement |
+|---|---|---|
+| ota | 89.6 by 51.1 um | input pair in one row, fingers ABBAABBAAB with a dummy at each end; mirrors and folding sources ABBA; each booster beside the cascode it drives; 1 pF MIM beside the pair |
+| cap_bank | 264 um2 with its ring | 50 fF and 80 fF MIM side by side, top plates on SUM |
+| switches | 242 um2 | XP4, XP5 and XP1 side by side in one n-well at vref; VDDA PMOS in a well of their own; SUM on Metal1 with vref beside it and every gate pad facing away |
+| sink | 47 by 68 um | steering pair sharing c in one diffusion, cascode and pull-down under the amplifier, 2 pF MIM below with its top plate on iref |
+
+The extracted switches couple 34 aF from ing, 25 aF from rst and rstgb and 15 aF from
+ingb to SUM, so the 2.8 V step of rstgb at reset release moves 0.07 fC. The input
+switch was trimmed on the extracted netlist to 0.71 um.
 
 ## Not yet shown
 
-The layout of the OTA, capacitor bank, switches and sink is not drawn, so no
-figure is extracted. The real-number model, the logic bench around it, the
-OpenROAD flow of the sequencer, the noise estimate, the range-change and
-back-to-back transistor runs and the 50 fA leakage run are not built. Each stands
-in signoff/pending.
+The real-number model with its parameters from the block benches, the logic bench
+around it, the Icarus reset test, the OpenROAD flow of the sequencer and the plots
+are not built, and each stands in signoff/pending. The comparator and level shifters
+are not drawn.

@@ -103,6 +103,18 @@ that was kept.
   (XN4, XP1) and a 4 um mirror bring it to 36 and 39 uV, which is still 1.5 fC, about
   8 LSB rms in range A. A lower loop bandwidth would not settle within the waits.
 
+## Mismatch
+
+- **The offsets of the OTA and comparator move N0 by about one count either way.** Over
+  the 8 mismatch samples of zero_b at tt (CI run of commit bcea025) N0 read 19 to 21
+  against a measured pedestal of 15.7 to 15.8 counts, so leak_pa, which keeps the
+  offsets in it, read 0.028 to 0.109 pA against 0.5 pA. One count is 3.8 mV at OUT in
+  range B. At the worst sample for zero_bad (N0 of 19) the comparator still trips about
+  16.5 counts, some 63 mV, after the sink steers, so the 60 mV pedestal keeps about
+  sixteen counts from a zero cycle that finds the comparator already high. Range A at
+  190 pA read -0.2 LSB in seven of the 8 samples and 0.8 in one, with the fractional
+  error between -0.18 and -0.02 LSB.
+
 ## Benches
 
 - **ngspice's .param knows neither pi nor temper.** The noise bench writes 2 pi as a
