@@ -95,9 +95,10 @@ stands in ``signoff/pending``.
        de-integration.
      - ``zero_b`` at ff_hot (capacitor corner bcs); ``make crossings`` runs
        zero_b with the capacitor corners crossed against the MOS corners
-       (``doc/crossings.md``): -0.026 to -0.024 pA at the four crossings. With
+       (``doc/crossings.md``): 0.047 to 0.051 pA at the four crossings. With
        0.2 pA more drawn out of SUM (``signoff sim ... zero_b --at
-       sum_leak=2e-13``, ff_hot) it moved from -0.024 to -0.208 pA.
+       sum_leak=2e-13``, ff_hot, at commit 45feec0, before the bench ground
+       moved below SUM) it moved from -0.024 to -0.208 pA.
    * - R9
      - The 10 pF input is sampled twice, a floor of 0.29 fC rms (1.4 LSB rms in
        range A) whatever the OTA does.
