@@ -127,7 +127,7 @@ class Block:
             for j in fingers:
                 left, right = mos.gate(j)
                 self.rect("GatPoly", left, min(edge, near), right, max(edge, near))
-        gates = [sum(mos.gate(j)) / 2 for j in fingers]
+        gates = [mos.gate_centre(j) for j in fingers]
         xs = list(pads) + (gates if bar else [])
         left = min([mos.gate(fingers[0])[0]] + [x - HALF_PAD for x in xs])
         right = max([mos.gate(fingers[-1])[1]] + [x + HALF_PAD for x in xs])

@@ -29,14 +29,8 @@ VREF_DROP_X = -0.42
 
 # Every via here meets a wire on both metals, so its pads can stay at 0.3 um, which
 # the tracks are spaced for.
-def riser(block, mos, k, y):
-    """Metal1 from column k of a device to height y."""
-    left, right = mos.column(k)
-    block.rect("Metal1", left, min(y, mos.y), right, max(y, mos.top))
-
-
 def column_to_track(block, mos, k, y):
-    riser(block, mos, k, y)
+    block.extend(mos, k, y)
     block.via(mos.column_centre(k), y, "Metal1", "Metal2", pad=0.3)
     return mos.column_centre(k)
 
@@ -95,7 +89,7 @@ def draw(block):
     # SUM strap on Metal1 only
     sum_columns = ((xp4, 1), (xp5, 0), (xp5, 1), (xp1, 0), (xn1, 1))
     for mos, k in sum_columns:
-        riser(block, mos, k, SUM_STRAP[1])
+        block.extend(mos, k, SUM_STRAP[1])
     block.rect("Metal1", xp4.column(1)[0], SUM_STRAP[0], xn1.column(1)[1], SUM_STRAP[1])
     block.label("Metal1", "sum", xp5.column_centre(0), SUM_STRAP[0] + 0.08)
 
