@@ -53,9 +53,28 @@ xup_input input_n_buf ingb ing vddd vgoff 0 level_up
 .control
 set num_threads=1
 
-* input-off edge, less the drift over an equal window after it
-save i(vfb) v(sum) v(out)
+save i(vfb) v(sum) v(out) v(vref)
 tran 0.1n $&t_stop 0 20n
+
+* reset release at 1 us, less the drift over an equal window after it
+let q_release = -1
+let q_settled = -1
+let out_reset = -1
+let vref_reset = -1
+meas tran q_release integ i(vfb) from=0.5u to=3.5u
+meas tran q_settled integ i(vfb) from=3.5u to=6.5u
+meas tran out_reset find v(out) at=0.9u
+meas tran vref_reset find v(vref) at=0.9u
+if out_reset < 0 or vref_reset < 0
+  echo "ERROR: reset level not measured"
+  quit 1
+end
+let q_kick_fc = (q_release - q_settled) * 1e15
+let vos_ota_mv = (out_reset - vref_reset) * 1e3
+echo "q_kick_fc = $&q_kick_fc"
+echo "vos_ota_mv = $&vos_ota_mv"
+
+* input-off edge, less the drift over an equal window after it
 let t_a = t_edge - 1u
 let t_b = t_edge + 3u
 let t_c = t_edge + 7u

@@ -24,6 +24,10 @@ xleak_dummy sum_dummy vref vref vgoff vref vref out_low vdda leak_case
 vsum_none sum_none vref 0
 xleak_none sum_none vref vref vref vref vref out_low vdda leak_case
 
+* the zero cycle's integrate phase: reset and input off, dummy on, signed into SUM
+vsum_zero sum_zero vref 0
+xleak_zero sum_zero in_high vgoff 0 vgoff vref out_low vdda leak_case
+
 * Every device off at once never happens in one phase, so the total is an upper bound.
 vsum_all sum_all vref 0
 xleak_all sum_all in_high vgoff vgoff vgoff vref out_low vdda leak_case
@@ -37,7 +41,9 @@ let i_dummy_fa = abs(i(vsum_dummy) - i(vsum_none)) * 1e15
 let i_sum_total_fa = abs(i(vsum_all)) * 1e15
 compose i_devices values $&i_reset_fa $&i_input_fa $&i_dummy_fa
 let i_sum_off_fa = vecmax(i_devices)
+let i_sum_zero_fa = i(vsum_zero) * 1e15
 echo "i_sum_off_fa = $&i_sum_off_fa"
+echo "i_sum_zero_fa = $&i_sum_zero_fa"
 echo "i_reset_fa = $&i_reset_fa"
 echo "i_input_fa = $&i_input_fa"
 echo "i_dummy_fa = $&i_dummy_fa"

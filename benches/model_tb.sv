@@ -1,0 +1,87 @@
+// Model bench: sequencer and channel model, a zero cycle and 100 pA in range A, then the range A transfer curve
+`timescale 1ns / 1fs
+
+module model_tb;
+
+    // channel model parameters, set per corner by measure/model_bench.py
+    parameter real VREF = 1.8;
+    parameter real VTH = 1.86;
+    parameter real CF_A = 50e-15;
+    parameter real CF_B = 130e-15;
+    parameter real A0 = 1e6;
+    parameter real CIN = 10e-12;
+    parameter real ILEAK = 0.0;
+    parameter real QKICK = 0.0;
+    parameter real QINPUT_OFF = 0.0;
+    parameter real ILOST = 0.0;
+    parameter real ROUT = 1e18;
+    parameter real VOS_OTA = 0.0;
+    parameter real VOS_COMP = 0.0;
+    parameter real TD_A = 0.0;
+    parameter real TD_B = 0.0;
+
+    // bench
+    parameter real IREF = 200e-12;
+    parameter real PERIOD = 1000.0;
+    parameter real INPUT = 100e-12;
+    parameter integer STEPS = 16;  // sweep points per LSB
+
+    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, zero = 1'b0, range_b = 1'b0;
+    logic comp, reset, input_on, steer, range_latched, valid, over, zero_bad, busy;
+    logic [7:0] code;
+    logic [8:0] n0;
+    real iin = 0.0, iref = IREF;
+
+    sequencer sequencer (
+        .clk, .rst_n, .start, .zero, .range_b, .comp, .reset, .input_on, .steer, .range(range_latched),
+        .code, .n0, .valid, .over, .zero_bad, .busy
+    );
+
+    channel_model #(
+        .VREF(VREF), .VTH(VTH), .CF_A(CF_A), .CF_B(CF_B), .A0(A0), .CIN(CIN), .ILEAK(ILEAK), .QKICK(QKICK),
+        .QINPUT_OFF(QINPUT_OFF), .ILOST(ILOST), .ROUT(ROUT), .VOS_OTA(VOS_OTA), .VOS_COMP(VOS_COMP),
+        .TD_A(TD_A), .TD_B(TD_B)
+    ) analog (
+        .iin, .iref, .reset, .input_on, .steer, .range_b(range_latched), .comp
+    );
+
+    always #(PERIOD / 2) clk = !clk;
+
+    task automatic convert(input real current);
+        iin = current;
+        @(negedge clk) start = 1'b1;
+        repeat (2) @(negedge clk);
+        start = 1'b0;
+        wait (!busy);
+        @(negedge clk);
+        if (!valid) begin
+            $display("ERROR: no valid code at %g A", current);
+            $finish(1);
+        end
+    endtask
+
+    initial begin
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+
+        // zero cycle and the main point
+        repeat (1560) @(negedge clk);
+        convert(INPUT);
+        $display("model_code = %0d", code);
+        $display("model_n0 = %0d", n0);
+
+        // transfer curve on the same N0
+        for (int k = 0; k <= 256 * STEPS; k++) begin
+            convert(IREF / 256.0 * k / STEPS);
+            $display("point %0.9e %0d %0d", IREF / 256.0 * k / STEPS, code, over);
+        end
+        $finish;
+    end
+
+    initial begin
+        #(PERIOD * 2000.0 * (256 * STEPS + 10));
+        $display("ERROR: model bench timed out");
+        $finish(1);
+    end
+
+endmodule

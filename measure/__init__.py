@@ -1,0 +1,1 @@
+"""jujrad measurement scripts"""
