@@ -13,6 +13,7 @@ module model_tb;
     parameter real ILEAK = 0.0;
     parameter real QKICK = 0.0;
     parameter real QINPUT_OFF = 0.0;
+    parameter real QSTEER = 0.0;
     parameter real ILOST = 0.0;
     parameter real ROUT = 1e18;
     parameter real VOS_OTA = 0.0;
@@ -39,7 +40,7 @@ module model_tb;
 
     channel_model #(
         .VREF(VREF), .VTH(VTH), .CF_A(CF_A), .CF_B(CF_B), .A0(A0), .CIN(CIN), .ILEAK(ILEAK), .QKICK(QKICK),
-        .QINPUT_OFF(QINPUT_OFF), .ILOST(ILOST), .ROUT(ROUT), .VOS_OTA(VOS_OTA), .VOS_COMP(VOS_COMP),
+        .QINPUT_OFF(QINPUT_OFF), .QSTEER(QSTEER), .ILOST(ILOST), .ROUT(ROUT), .VOS_OTA(VOS_OTA), .VOS_COMP(VOS_COMP),
         .TD_A(TD_A), .TD_B(TD_B)
     ) analog (
         .iin, .iref, .reset, .input_on, .steer, .range_b(range_latched), .comp

@@ -42,5 +42,12 @@ let t_to = 285 * tclk
 meas tran qsum integ i(vsum) from=$&t_from to=$&t_to
 let error_pct = (-qsum / (iref_value * 256 * tclk) - 1) * 100
 echo "error_pct = $&error_pct"
+
+* charge into SUM at the rising steer edge, beside the reference it starts to pull
+let t_before = 9.5 * tclk
+let t_after = 10.5 * tclk
+meas tran q_on integ i(vsum) from=$&t_before to=$&t_after
+let q_steer_fc = (q_on + iref_value * 0.5 * tclk) * 1e15
+echo "q_steer_fc = $&q_steer_fc"
 .endc
 .end

@@ -31,15 +31,15 @@ ccomp out 0 20f
 rsensor in vref 1.15e13
 csensor in vref 10p
 
-* reset and range drive
-vrst rst_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-rrst rst_s rst 1k
-vrstb rstb_s 0 pwl(0 0 1u 0 1.001u {vdd})
-rrstb rstb_s rstb 1k
-vrstg rstg_s 0 pwl(0 2.8 1u 2.8 1.001u 0)
-rrstg rstg_s rstg 1k
-vrstgb rstgb_s 0 pwl(0 0 1u 0 1.001u 2.8)
-rrstgb rstgb_s rstgb 1k
+* reset drive as in the channel: the level shifters take the inverted reset, so rstb
+* and rstgb follow it and rst and rstg are the complements
+vreset_n reset_n_s 0 pwl(0 0 1u 0 1.001u {vdig})
+rreset_n reset_n_s reset_n 100
+xbuf_reset reset_n_buf reset_n vddd 0 sg13g2_buf_1
+xup_reset reset_n_buf rstb rst vddd vdda 0 level_up
+xup_resetg reset_n_buf rstgb rstg vddd vgoff 0 level_up
+
+* range A
 rrng rng 0 1k
 rrngb vdda rngb 1k
 

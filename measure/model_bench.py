@@ -22,6 +22,7 @@ BLOCKS = {
     "comparator": ("benches/comparator.sp", {}, ["offset_mv", "delay_a_ns", "logic_ns", "delay_b_us"]),
     "loop": ("benches/loop.sp", {"cin": 0, "range_b": 0}, ["a0_db"]),
     "cap_bank": ("benches/cap_bank.sp", {}, ["cf_a_ff", "cf_b_ff"]),
+    "sink": ("benches/sink.sp", {}, ["q_steer_fc"]),
 }
 MODEL_SOURCES = ["rtl/sequencer.sv", "model/channel.sv", "benches/model_tb.sv"]
 
@@ -57,6 +58,7 @@ def model_parameters(figures):
         "ILEAK": (leak["i_sum_zero_fa"] + sink["i_sum_dump_fa"]) * 1e-15,
         "QKICK": switches["q_kick_fc"] * 1e-15,
         "QINPUT_OFF": switches["q_input_off_fc"] * 1e-15,
+        "QSTEER": figures["sink"]["q_steer_fc"] * 1e-15,
         "ILOST": sink["i_lost_fa"] * 1e-15,
         "ROUT": sink["rout_ohm"],
         "VOS_OTA": switches["vos_ota_mv"] * 1e-3,
@@ -122,6 +124,7 @@ def main():
         "rout_ohm": figures["sink_dc"]["rout_ohm"],
         "q_kick_fc": figures["switches"]["q_kick_fc"],
         "q_input_off_fc": figures["switches"]["q_input_off_fc"],
+        "q_steer_fc": figures["sink"]["q_steer_fc"],
         "vos_ota_mv": figures["switches"]["vos_ota_mv"],
         "vos_comp_mv": figures["comparator"]["offset_mv"],
         "td_a_ns": parameters["TD_A"] * 1e9,

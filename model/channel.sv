@@ -14,6 +14,7 @@ module channel_model #(
     parameter real ILEAK = 0.0,       // into SUM
     parameter real QKICK = 0.0,       // onto SUM at reset release
     parameter real QINPUT_OFF = 0.0,  // onto SUM at input-off
+    parameter real QSTEER = 0.0,      // onto SUM as the sink is steered to it
     parameter real ILOST = 0.0,       // reference current lost inside the sink
     parameter real ROUT = 1e18,       // sink, at the sum port
     parameter real VOS_OTA = 0.0,
@@ -40,6 +41,7 @@ module channel_model #(
     real cf, vsum, isink;
     logic reset_last = 1'b1;
     logic input_last = 1'b1;
+    logic steer_last = 1'b0;
 
     function automatic real clamp(input real v);
         return v < VOUT_MIN ? VOUT_MIN : (v > VOUT_MAX ? VOUT_MAX : v);
@@ -106,15 +108,18 @@ module channel_model #(
         if (!reset) vout = clamp(vout + slope * (now - t_last));
         t_last = now;
 
-        // reset, release kick and input-off charge
+        // reset, and the charge steps at release, input-off and steering
         if (reset)
             vout = VREF + VOS_OTA;
         else if (reset_last)
             vout = clamp(vout - QKICK / cf);
         if (!reset && input_last && !input_on)
             vout = clamp(vout + (CIN * (VREF + VOS_OTA - vout) / A0 - QINPUT_OFF) / cf);
+        if (!reset && !steer_last && steer)
+            vout = clamp(vout - QSTEER / cf);
         reset_last = reset;
         input_last = input_on;
+        steer_last = steer;
 
         // currents of this phase
         vsum = VREF + VOS_OTA - (vout - VREF - VOS_OTA) / A0;
