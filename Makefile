@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 include mk/logic.mk
 
-.PHONY: all convert logic layout test signoff pytest pending crossings gmin-rerun review-runs clean
+.PHONY: all convert logic layout flow test signoff pytest pending crossings gmin-rerun review-runs clean
 
 all: convert
 
@@ -22,6 +22,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/draw.py layout/%.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd cells=$* -r layout/draw.py
 	@test -f $@ || { echo "layout/draw.py did not write $@"; false; }
+
+# Sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # Only SIGNOFF PASS or OPEN (every miss listed in signoff/pending) lets this pass.
 signoff: logic layout
