@@ -134,6 +134,7 @@ def main():
         "transistor_code": transistor["code_100"],
         "transistor_n0": transistor["n0"],
         "code_diff": model["model_code"] - transistor["code_100"],
+        "n0_diff": model["model_n0"] - transistor["n0"],
         "inl_lsb": abs(worst(inl)),
         "dnl_lsb": abs(worst(dnl)),
     }
