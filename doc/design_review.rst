@@ -135,7 +135,13 @@ stands in ``signoff/pending``.
      - Rout taken from a DC step at node c is solver noise.
      - costs margin (a flaky model row)
      - Rout from a linear analysis at the sum port.
-     - Comes with the model bench, which is not built yet.
+     - Project row ``model_sink_rout`` on the model bench's ``.tf`` at the sum
+       port, every corner, extracted sink. It reads 2.6e14 to 5.9e14 ohm, below
+       the review's 1e15 ohm, because the conductance there is that of the
+       reverse-biased junctions on SUM and node c (about 1.5e-15 S each for
+       XN1's drain, XN2's source and XN3's drain at ff_hot in a scratch AC run),
+       not the cascode's. The row's bound of 5e12 ohm comes from the lost-current
+       budget: 10 mV between SUM and the dump then moves 2 fA.
    * - R14
      - The bank's drawn size was stated wrongly.
      - cosmetic

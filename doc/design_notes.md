@@ -192,3 +192,22 @@ that was kept.
   add up to one count either way, so the code read -1.2 in one run and -2.2 in the next
   after a layout change moved the crossing. The row judges the fractional error, which
   the counters do not round, against the same 2 LSB.
+
+## Model
+
+- **The model's N0 read 2 to 5 counts below the transistors' at first**, although the
+  codes agreed. Two charge steps were missing or measured wrongly. The steering edge
+  puts 0.02 to 0.16 fC onto SUM, which the first model left out because it cancels in
+  the code. The switches bench released reset from ideal 1 ns sources, where the channel
+  drives the T-switch through kit buffers and level shifters, and read the kick as -0.35
+  to +0.14 fC instead of +0.49 to +0.55 fC. The model now takes the steering charge from
+  the sink bench, and the switches bench drives reset as the channel does, so N0 agrees
+  at every corner.
+- **The sink's output resistance is 2.6e14 to 5.9e14 ohm, not the 1e17 expected** from
+  the cascode's gm and ro. The conductance at the sum port is that of the reverse-biased
+  junctions on SUM and on node c, which follows SUM while the sink is steered there. The
+  row is bound from the lost-current budget instead (5e12 ohm).
+- **The loop bench failed inside the model bench** with undefined parameters, because it
+  takes cin and range_b from the rows' `at` lists. The model bench sets both to 0, which
+  leaves its open-loop copy, the only one it reads, unchanged.
+
