@@ -58,11 +58,12 @@ stands in ``signoff/pending``.
      - breaks the range rows in use
      - One N0 for each range with a valid bit, cleared by rst_n and by any
        range change, and the range is latched at start.
-     - ``tests/test_sequencer.py``; ``make review-runs`` (bench
-       ``range_order`` at ff_hot, outside CI because it holds the 1 MHz time
-       step for 80 ms). On 2026-12-23 the range B code for 5 pA read 127 with
-       N0 16, and the range A code for 100 pA that followed read 128 with a
-       fresh N0 of 20.
+     - Row ``logic_bench`` (bench ``logic``): the first start in a range runs
+       a zero cycle, after an idle change as after an abort;
+       ``make review-runs`` (bench ``range_order`` at ff_hot, outside CI
+       because it holds the 1 MHz time step for 80 ms). On 2026-12-23 the
+       range B code for 5 pA read 127 with N0 16, and the range A code for
+       100 pA that followed read 128 with a fresh N0 of 20.
    * - R5
      - The iref pin is charged only by the reference, so a zero cycle started
        right after a range change or power-up reads a wrong N0.
@@ -184,12 +185,14 @@ stands in ``signoff/pending``.
      - costs margin, order set by routing skew
      - The input opens one count before the sink steers to SUM, and the zero
        cycle has the same gap count.
-     - ``tests/test_sequencer.py`` checks the gap.
+     - Row ``logic_bench`` checks the one-count gap and the 257 counts from
+       reset release to steering in both cycles.
    * - S2
      - A range changed and changed back between two starts skipped the settle
        wait, so the sink ran far from its reference.
      - breaks the range rows in use
      - Any change of the synchronised range_b pin, idle or busy, clears both N0
        valid bits and restarts the settle wait.
-     - ``tests/test_sequencer.py`` checks the toggle between starts; the
+     - Row ``logic_bench`` checks the toggle between starts, the wait after
+       idle and busy changes and a start kept through a change; the
        range-change rows on transistors.

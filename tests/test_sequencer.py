@@ -1,8 +1,7 @@
-"""Sequencer checks: the d_cosim smoke deck in ngspice and the Icarus testbench."""
+"""The sequencer in ngspice through d_cosim: the smoke deck"""
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -49,14 +48,3 @@ def test_cosim_smoke():
         got = float(values[name])
         assert got == want, f"{name} = {got}, expected {want}"
 
-
-def test_icarus_bench(tmp_path):
-    assert shutil.which("iverilog"), "Icarus Verilog is not installed"
-    image = tmp_path / "sequencer_tb.vvp"
-    subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), "rtl/sequencer.sv", "tests/sequencer_tb.sv"],
-        cwd=ROOT, check=True, timeout=120,
-    )
-    result = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert "FAIL" not in result.stdout, result.stdout
-    assert "PASS" in result.stdout, result.stdout
