@@ -8,7 +8,10 @@ range, and its count N0 (pedestal, offsets and the constant part of the leakage)
 is subtracted from every conversion that follows. The OTA, the capacitor bank, the
 switches and the sink are drawn, and the channel simulates them extracted (C only);
 the comparator, the level shifters and the wiring between blocks stay schematic with
-estimated loads. Every figure below names the view and the run that made it.
+estimated loads. The sequencer is synthesisable SystemVerilog, simulated inside ngspice
+with the transistors and taken through the kit's OpenROAD flow, and a real-number model
+of the channel takes its parameters from the block benches at each corner. Every figure
+below names the view and the run that made it.
 
 ## Operation
 
