@@ -57,6 +57,13 @@ let t_int = (ac1.tv_int*ti_int - 1)/(ac1.tv_int + ti_int + 2)
 let t_ron = (ac1.tv_ron*ti_ron - 1)/(ac1.tv_ron + ti_ron + 2)
 let t_roff = (ac1.tv_roff*ti_roff - 1)/(ac1.tv_roff + ti_roff + 2)
 
+* integrate loop gain into the run folder, for the datasheet plots
+let gain_db = db(t_int)
+let phase_deg = 180/pi*cph(t_int)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg
+
 * phase margin at every fall through 0 dB, the worst one kept
 foreach name int ron roff
   let tcur = t_$name
