@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 include mk/logic.mk
 
-.PHONY: all convert logic layout flow test signoff pytest pending crossings gmin-rerun review-runs clean
+.PHONY: all convert logic layout flow test signoff pytest pending crossings gmin-rerun review-runs plots plot-runs clean
 
 all: convert
 
@@ -64,6 +64,34 @@ gmin-rerun: logic layout
 # Range order (R4): a zero cycle and a conversion in range B, then range A, at ff_hot
 review-runs: logic layout
 	signoff sim signoff/jujrad.toml range_order --corner ff_hot --samples 0 --out build/range_order
+
+# Datasheet plots, outside CI: the runs go into build/plots/, the PNG files into doc/plots/
+PLOT_TEMPS := 0,12.5,25,37.5,50
+PLOT_RUNS := zero_tt zero_ss_cold zero_ff_hot range_a model loop
+PLOT_ARGS_model := model --corner tt --samples 0
+PLOT_ARGS_range_a := range_a --corner tt --samples 0
+PLOT_ARGS_loop := loop --corner tt
+PLOT_ARGS_zero_tt := zero_b --corner tt --samples 0 --at temp=$(PLOT_TEMPS)
+PLOT_ARGS_zero_ss_cold := zero_b --corner ss_cold --samples 0 --at temp=$(PLOT_TEMPS)
+PLOT_ARGS_zero_ff_hot := zero_b --corner ff_hot --samples 0 --at temp=$(PLOT_TEMPS)
+
+plots: logic layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	rm -rf build/plots
+	$(MAKE) --no-print-directory -j4 plot-runs
+	$(PYTHON) -m measure.plots --model build/plots/model --range-a build/plots/range_a \
+	  --loop build/plots/loop --zero build/plots/zero_tt build/plots/zero_ss_cold build/plots/zero_ff_hot \
+	  --gds build/gds --out doc/plots
+
+# Each run uses two cores, so four at once fill eight.
+plot-runs: $(PLOT_RUNS:%=build/plots/%.log)
+
+build/plots/%.log:
+	@mkdir -p build/plots
+	@echo "== signoff sim signoff/jujrad.toml $(PLOT_ARGS_$*) --out build/plots/$*"
+	@signoff sim signoff/jujrad.toml $(PLOT_ARGS_$*) -j 2 --out build/plots/$* > $@.part 2>&1 \
+	  || { cat $@.part; false; }
+	@mv $@.part $@
 
 clean:
 	rm -rf build
