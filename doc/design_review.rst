@@ -182,7 +182,7 @@ stands in ``signoff/pending``.
      - costs margin in silicon
      - Large level and mirror devices, 40 dB of gain.
      - Bench ``noise`` with 20 pF on the pin. The estimate is 36 to 39 uV rms
-       on the pin, 1.5 to 1.7 fC a code, far above the review's 0.1 fC; it is
+       on the pin, 1.6 to 1.7 fC a code, far above the review's 0.1 fC; it is
        listed in ``signoff/pending``.
    * - S1
      - The input opened and the sink steered on the same clock edge. Steering

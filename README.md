@@ -33,12 +33,16 @@ removed digitally.
 
 ## Results
 
-All figures are from the `.ci/run` of commit bcea025 on a clean clone on 2026-12-23
-(`signoff run` on each configuration in signoff/, 14.8 minutes on 8 cores), read from
+All figures are from the `.ci/run` of commit 6c2467b on a clean clone on 2026-12-23
+(`signoff run` on each configuration in signoff/, 15.1 minutes on 8 cores), read from
 build/signoff/jujrad/spec/values.csv. "core" means the channel with the OTA, capacitor
 bank, switches and sink extracted (C only) and the comparator, level shifters and kit
-buffers as schematics; "extracted" means the figure's own blocks are all extracted. Where
-a row runs at several points or samples, the worst is given, or the range.
+buffers as schematics; "extracted" means the figure's own blocks are all extracted;
+"model" is the real-number model with its parameters from core block benches at the
+same corner; "RTL" is the sequencer in Icarus; "routed" is the sequencer after the
+kit's OpenROAD flow. Where a row runs at several points or samples, the worst is
+given, or the range. Rows marked (project) are the project's own, beside the
+specification's.
 
 | row | figure | limit | view | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -52,9 +56,27 @@ a row runs at several points or samples, the worst is given, or the range.
 | sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | core | -0.013 to 0.003 | | |
 | integrator_phase_margin, cin 0 to 10 pF, both ranges | loop.pm_deg | at least 60 deg | extracted | 82.8 | 82.9 | 82.5 |
 | supply_current | range_a.supply_ua | at most 50 uA | core | 23.2 | | |
+| model_agreement | model.code_diff | within 1 LSB | model and core | 0 | 0 | 0 |
+| model_inl (stretch) | model.inl_lsb | at most 1 LSB | model | 0.042 | 0.057 | 0.052 |
+| logic_bench | logic.failures | 0 | RTL and model | 0 | | |
+| logic_reset | logic.reset_unknowns | 0 | RTL | 0 | | |
+| flow_setup_slack, slow and fast, 10 MHz, 5 % derate | flow.setup_slack_ns | at least 0 ns | routed | 77.06 | | |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed | 0.109 | | |
+| flow_route_violations | flow.route_violations | 0 | routed | 0 | | |
+| model_n0_agreement (project) | model.n0_diff | within 1 count | model and core | 0 | 0 | 0 |
+| model_sum_leakage (project) | model.ileak_fa | within 20 fA | extracted | -0.65 | -0.24 | -1.51 |
+| model_sink_lost (project) | model.ilost_fa | within 20 fA | extracted | -1.7 | -1.6 | -11.2 |
+| model_sink_rout (project) | model.rout_ohm | at least 5e12 ohm | extracted | 4.1e14 | 5.9e14 | 2.6e14 |
+| model_comparator_delay_a (project) | model.td_a_ns | at most 1000 ns | schematic | 305 | 283 | 321 |
+| model_comparator_delay_b (project) | model.td_b_us | at most 50 us | schematic | 0.66 | 0.60 | 0.71 |
+| model_reset_kick (project) | model.q_kick_fc | within 1 fC | core | 0.55 | 0.51 | 0.49 |
+| model_steer_charge (project) | model.q_steer_fc | within 1 fC | core | 0.075 | 0.017 | 0.160 |
+| model_ota_offset (project) | model.vos_ota_mv | within 10 mV | core | 0.03 | 0.03 | 0.03 |
+| model_comparator_offset (project) | model.vos_comp_mv | within 10 mV | schematic | 0.05 | 0.05 | 0.05 |
+| model_open_loop_gain (project) | model.a0_db | at least 110 dB | extracted | 119.7 | 119.2 | 119.8 |
 | reset_phase_margin (project) | loop.pm_reset_deg | at least 60 deg | extracted | 75.9 | 74.6 | 75.7 |
-| input_off_charge (project) | switches.q_input_off_fc | within 0.06 fC | extracted switches | 0.0023 | 0.0017 | 0.0014 |
-| input_off_charge_mismatch, 20 samples (project) | switches.q_input_off_fc | within 0.06 fC | extracted switches | -0.016 to 0.021 | | |
+| input_off_charge (project) | switches.q_input_off_fc | within 0.06 fC | core | 0.0019 | 0.0014 | 0.0017 |
+| input_off_charge_mismatch, 20 samples (project) | switches.q_input_off_fc | within 0.06 fC | core | -0.016 to 0.019 | | |
 | sum_off_current, total (project) | switches_off.i_sum_off_fa, i_sum_total_fa | 5 fA, 20 fA | extracted | | | 0.76, 0.75 |
 | sink_loop_margin, 10 and 200 pA, 0 to 20 pF (project) | sink_loop.pm_deg | at least 60 deg | extracted | 69.4 | 70.9 | 67.8 |
 | sink_startup, pin and gate at either rail (project) | sink_startup.err_lsb | within 0.5 LSB | core | 0.0024 | 0.006 | 0.0026 |
@@ -68,15 +90,22 @@ a row runs at several points or samples, the worst is given, or the range.
 | range_b_0p1pa, 2pa, 8pa (project) | range_b_low.err_* | within 2 LSB | core | 0.44, 0.8, 0.2 | -0.56, -0.2, 0.2 | -0.56, -0.2, 0.2 |
 | ota_noise_share (stretch, estimate) | noise.ota_uv | at most 10.2 uV | extracted | 23.6 to 26.4 | 22.3 to 25.2 | 24.7 to 27.4 |
 | conversion_noise, 20 pF on iref (stretch, estimate) | noise.conversion_lsb | at most 2 LSB | extracted | 8.2 (A), 3.5 (B) | 8.3, 3.6 | 8.1, 3.5 |
-| model_agreement, model_inl, logic and flow rows | | | | not built | | |
 
-The range errors move by whole counts because N1 and N0 are both counted: the code
-error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2, 204.8 in range_b_low)
-plus up to one count either way. The conversion benches also print the error before
-the counters round it (frac_err_*), from the comparator edges: -0.13 LSB at 190 pA and
--0.22 LSB at 9.5 pA at tt. N0 was 21 to 23 in range A and 18 to 21 in range B. Each
-drawn block also passes its own configuration (signoff/ota.toml, cap_bank.toml,
-switches.toml, sink.toml): DRC, LVS and its row on the extracted block.
+Every row is met except the two noise aims, which are stretch rows and stand in
+signoff/pending. The range errors move by whole counts because N1 and N0 are both
+counted: the code error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2, 204.8
+in range_b_low) plus up to one count either way. The conversion benches also print the
+error before the counters round it (frac_err_*), from the comparator edges: -0.13 LSB
+at 190 pA and -0.22 LSB at 9.5 pA at tt. N0 was 21 to 23 in range A and 18 to 21 in
+range B. Each drawn block also passes its own configuration (signoff/ota.toml,
+cap_bank.toml, switches.toml, sink.toml): DRC, LVS and its row on the extracted block.
+The same run planted four faults, and each was caught by the row it aims at: a slipped
+letter in the OTA pair order (LVS of signoff/ota.toml), the sink's dump steered by the
+wrong gate (sink_accuracy), a comparator bias device drawn ten times too long
+(model_comparator_delay_a, 1.8 to 2.2 us) and an idle range change that keeps N0
+(logic_bench).
+
+The datasheet, doc/datasheet.md, describes the design and shows the plots.
 
 ## Using it
 
@@ -92,13 +121,16 @@ Longer runs stay outside CI and their results are recorded in the docs:
 | command | what it does | recorded in |
 |---|---|---|
 | `make layout` | draws the OTA, capacitor bank, switches and sink into build/gds/ with KLayout | |
+| `make flow` | takes the sequencer through the kit's OpenROAD flow and prints its slack, violations and current | doc/datasheet.md |
+| `make plots` | runs the model, range_a, loop and zero_b benches and draws the datasheet's plots into doc/plots/ (installs matplotlib) | doc/datasheet.md |
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges | doc/crossings.md |
 | `make gmin-rerun` | the off-state currents into SUM at gmin 1e-18 and 1e-20 | doc/design_review.rst (R11) |
 | `make review-runs` | a zero cycle and a conversion in range B, then range A, at ff_hot | doc/design_review.rst (R4) |
 
 The project needs `signoff`, the project's sign-off command, installed on the
-machine with ngspice 45, Verilator, Icarus Verilog, KLayout and the IHP SG13G2 kit
-under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed
+machine with ngspice 45, Verilator, Icarus Verilog, KLayout, Python 3, the IHP SG13G2
+kit under `$PDK_ROOT` and the OpenROAD flow scripts with OpenROAD and Yosys under
+`$FLOW_HOME`. CI puts pytest into a virtual environment in build/venv. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed
 off. `SIGNOFF OPEN` means every miss is listed in signoff/pending, which CI
 prints.
 
@@ -109,8 +141,11 @@ prints.
 | cells/ | one block a file, hand-written SPICE; cells/channel.spice wires them |
 | layout/ | layout/draw.py, run by KLayout, and one drawing script for each drawn block |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks run by signoff |
+| model/ | the real-number model of the channel |
+| benches/ | ngspice decks and Icarus testbenches run by signoff |
+| measure/ | the measurement scripts: the model bench, the logic bench runner, INL and the plots |
+| flow/ | the sequencer's OpenROAD configuration, constraints and flow script |
 | signoff/ | the channel's configuration, one analog configuration for each drawn block, the locked limits (an unchanged copy) and the pending list |
 | crossings/, review/ | configurations of the runs outside CI |
 | tests/ | the project's own tests, cases/ for inputs written here and faults/ for planted bugs |
-| doc/ | design review findings, design notes, the crossings table and the datasheet |
+| doc/ | design review findings, design notes, the crossings table, the datasheet and its plots (doc/plots/, made by `make plots`) |

@@ -83,30 +83,35 @@ range B.
 
 ## Blocks
 
-The figures of the four drawn blocks are from the same CI run on their extracted
-netlists. The comparator and level shifter figures are from `signoff sim
+The figures of the four drawn blocks and the comparator's delay and offset are from
+the CI run of the results below (the model bench at tt), the drawn blocks extracted.
+The comparator's current and the level shifter figures are from `signoff sim
 signoff/jujrad.toml BENCH --corner tt` of the comparator and level_shift benches on
-2026-12-23 (schematic; these blocks did not change). The OTA's 20 uA was read from a
-scratch operating-point deck that is not in the project.
+2026-12-23 (schematic; these blocks did not change since). The OTA's 20 uA and the
+sink's 0.58 uA were read from scratch operating-point decks that are not in the project.
 
 | block | content | figure at tt |
 |---|---|---|
 | ota | NMOS-input folded cascode, both cascodes gain-boosted, 1 pF across the inputs | 20 uA, A0 119.7 dB (119.2 to 119.8 over the corners) |
 | cap_bank | cap_cmim 50 fF SUM to OUT, 80 fF SUM to x | 50.8 fF and 131 fF (45.9 and 119 fF at ff_hot, cap bcs) |
-| switches | reset T-switch with mid node at vref, PMOS input switch with dummy, range switches | edge charge 0.0023 fC, 0.76 fA off at SUM at ff_hot |
-| sink | steering NMOS pair, regulated cascode with gate clamp and pull-down, 2 pF on the pin | error -0.083 to -0.043 % over 20 samples with ideal steering edges; 0.58 uA from a scratch operating point |
-| comparator | NMOS pair, PMOS second stage, output inverter | 2.6 uA, 307 ns delay at 4 mV/us |
+| switches | reset T-switch with mid node at vref, PMOS input switch with dummy, range switches | input-off charge 0.0019 fC, reset kick 0.55 fC, 0.76 fA off at SUM at ff_hot |
+| sink | steering NMOS pair, regulated cascode with gate clamp and pull-down, 2 pF on the pin | error -0.083 to -0.043 % over 20 samples with ideal steering edges (signoff/sink.toml), 1.7 fA lost, 4.1e14 ohm at the sum port, 0.58 uA |
+| comparator | NMOS pair, PMOS second stage, output inverter | 2.6 uA, 305 ns from the crossing to the logic input at 4 mV/us, 0.05 mV systematic offset |
 | level_up | cross-coupled HV latch with output inverters | 0.7 ns rise, 1.3 ns fall, 0.06 ns skew |
 | level_down | two HV inverters on vddd | 0.3 ns |
 
 ## Results
 
-All figures are from the `.ci/run` of commit bcea025 on a clean clone on 2026-12-23
-(`signoff run` on each configuration in signoff/, 14.8 minutes on 8 cores), read from
+All figures are from the `.ci/run` of commit 6c2467b on a clean clone on 2026-12-23
+(`signoff run` on each configuration in signoff/, 15.1 minutes on 8 cores), read from
 build/signoff/jujrad/spec/values.csv. "core" means the channel with the OTA, capacitor
 bank, switches and sink extracted (C only) and the comparator, level shifters and kit
-buffers as schematics; "extracted" means the figure's own blocks are all extracted. Where
-a row runs at several points or samples, the worst is given, or the range.
+buffers as schematics; "extracted" means the figure's own blocks are all extracted;
+"model" is the real-number model with its parameters from core block benches at the
+same corner; "RTL" is the sequencer in Icarus; "routed" is the sequencer after the
+kit's OpenROAD flow. Where a row runs at several points or samples, the worst is
+given, or the range. Rows marked (project) are the project's own, beside the
+specification's.
 
 | row | figure | limit | view | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -120,9 +125,27 @@ a row runs at several points or samples, the worst is given, or the range.
 | sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | core | -0.013 to 0.003 | | |
 | integrator_phase_margin, cin 0 to 10 pF, both ranges | loop.pm_deg | at least 60 deg | extracted | 82.8 | 82.9 | 82.5 |
 | supply_current | range_a.supply_ua | at most 50 uA | core | 23.2 | | |
+| model_agreement | model.code_diff | within 1 LSB | model and core | 0 | 0 | 0 |
+| model_inl (stretch) | model.inl_lsb | at most 1 LSB | model | 0.042 | 0.057 | 0.052 |
+| logic_bench | logic.failures | 0 | RTL and model | 0 | | |
+| logic_reset | logic.reset_unknowns | 0 | RTL | 0 | | |
+| flow_setup_slack, slow and fast, 10 MHz, 5 % derate | flow.setup_slack_ns | at least 0 ns | routed | 77.06 | | |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed | 0.109 | | |
+| flow_route_violations | flow.route_violations | 0 | routed | 0 | | |
+| model_n0_agreement (project) | model.n0_diff | within 1 count | model and core | 0 | 0 | 0 |
+| model_sum_leakage (project) | model.ileak_fa | within 20 fA | extracted | -0.65 | -0.24 | -1.51 |
+| model_sink_lost (project) | model.ilost_fa | within 20 fA | extracted | -1.7 | -1.6 | -11.2 |
+| model_sink_rout (project) | model.rout_ohm | at least 5e12 ohm | extracted | 4.1e14 | 5.9e14 | 2.6e14 |
+| model_comparator_delay_a (project) | model.td_a_ns | at most 1000 ns | schematic | 305 | 283 | 321 |
+| model_comparator_delay_b (project) | model.td_b_us | at most 50 us | schematic | 0.66 | 0.60 | 0.71 |
+| model_reset_kick (project) | model.q_kick_fc | within 1 fC | core | 0.55 | 0.51 | 0.49 |
+| model_steer_charge (project) | model.q_steer_fc | within 1 fC | core | 0.075 | 0.017 | 0.160 |
+| model_ota_offset (project) | model.vos_ota_mv | within 10 mV | core | 0.03 | 0.03 | 0.03 |
+| model_comparator_offset (project) | model.vos_comp_mv | within 10 mV | schematic | 0.05 | 0.05 | 0.05 |
+| model_open_loop_gain (project) | model.a0_db | at least 110 dB | extracted | 119.7 | 119.2 | 119.8 |
 | reset_phase_margin (project) | loop.pm_reset_deg | at least 60 deg | extracted | 75.9 | 74.6 | 75.7 |
-| input_off_charge (project) | switches.q_input_off_fc | within 0.06 fC | extracted switches | 0.0023 | 0.0017 | 0.0014 |
-| input_off_charge_mismatch, 20 samples (project) | switches.q_input_off_fc | within 0.06 fC | extracted switches | -0.016 to 0.021 | | |
+| input_off_charge (project) | switches.q_input_off_fc | within 0.06 fC | core | 0.0019 | 0.0014 | 0.0017 |
+| input_off_charge_mismatch, 20 samples (project) | switches.q_input_off_fc | within 0.06 fC | core | -0.016 to 0.019 | | |
 | sum_off_current, total (project) | switches_off.i_sum_off_fa, i_sum_total_fa | 5 fA, 20 fA | extracted | | | 0.76, 0.75 |
 | sink_loop_margin, 10 and 200 pA, 0 to 20 pF (project) | sink_loop.pm_deg | at least 60 deg | extracted | 69.4 | 70.9 | 67.8 |
 | sink_startup, pin and gate at either rail (project) | sink_startup.err_lsb | within 0.5 LSB | core | 0.0024 | 0.006 | 0.0026 |
@@ -136,15 +159,102 @@ a row runs at several points or samples, the worst is given, or the range.
 | range_b_0p1pa, 2pa, 8pa (project) | range_b_low.err_* | within 2 LSB | core | 0.44, 0.8, 0.2 | -0.56, -0.2, 0.2 | -0.56, -0.2, 0.2 |
 | ota_noise_share (stretch, estimate) | noise.ota_uv | at most 10.2 uV | extracted | 23.6 to 26.4 | 22.3 to 25.2 | 24.7 to 27.4 |
 | conversion_noise, 20 pF on iref (stretch, estimate) | noise.conversion_lsb | at most 2 LSB | extracted | 8.2 (A), 3.5 (B) | 8.3, 3.6 | 8.1, 3.5 |
-| model_agreement, model_inl, logic and flow rows | | | | not built | | |
 
-The range errors move by whole counts because N1 and N0 are both counted: the code
-error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2, 204.8 in range_b_low)
-plus up to one count either way. The conversion benches also print the error before
-the counters round it (frac_err_*), from the comparator edges: -0.13 LSB at 190 pA and
--0.22 LSB at 9.5 pA at tt. N0 was 21 to 23 in range A and 18 to 21 in range B. Each
-drawn block also passes its own configuration (signoff/ota.toml, cap_bank.toml,
-switches.toml, sink.toml): DRC, LVS and its row on the extracted block.
+Every row is met except the two noise aims, which are stretch rows and stand in
+signoff/pending. The range errors move by whole counts because N1 and N0 are both
+counted: the code error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2, 204.8
+in range_b_low) plus up to one count either way. The conversion benches also print the
+error before the counters round it (frac_err_*), from the comparator edges: -0.13 LSB
+at 190 pA and -0.22 LSB at 9.5 pA at tt. N0 was 21 to 23 in range A and 18 to 21 in
+range B. Each drawn block also passes its own configuration (signoff/ota.toml,
+cap_bank.toml, switches.toml, sink.toml): DRC, LVS and its row on the extracted block.
+The same run planted four faults, and each was caught by the row it aims at: a slipped
+letter in the OTA pair order (LVS of signoff/ota.toml), the sink's dump steered by the
+wrong gate (sink_accuracy), a comparator bias device drawn ten times too long
+(model_comparator_delay_a, 1.8 to 2.2 us) and an idle range change that keeps N0
+(logic_bench).
+
+## Transfer curve and linearity
+
+![Range A transfer curve of the model with the transistor codes](plots/transfer.png)
+
+![Range A INL of the model](plots/inl.png)
+
+The model bench sweeps range A at 16 points per LSB on the N0 of its zero cycle and
+places each code edge midway between the points around it. Against the line through
+the first and last edge, the INL is within 0.06 LSB at every corner and the DNL within
+0.07 LSB, which is the sweep's own resolution. The only terms of the model that bend
+the curve, the sink's output resistance and the OTA's finite gain, move it by far less.
+At 10, 100 and 190 pA the transistors give 13, 128 and 243, as the model does. Both plots were drawn by `make plots` at commit 7e93d3d (tt).
+
+## Integrator loop gain
+
+![Loop gain with either feedback capacitor](plots/loop_gain.png)
+
+The loop gain of the integrate phase, by Tian's method on the extracted OTA, bank and
+switches at tt (`make plots` at commit 7e93d3d), crosses 0 dB at 6.2 MHz with 85 degrees
+of margin in range A and at 9.1 MHz with 83 degrees in range B, with nothing at the
+input. 10 pF at the input moves the crossing down to 0.9 and 1.5 MHz, with more margin.
+The reset loop, where the T-switch closes the OTA at unity, is the tighter case, with
+at least 74.6 degrees over the corners (reset_phase_margin).
+
+## Zero cycle over temperature
+
+![Range B zero-cycle figure over 0 to 50 C](plots/zero_cycle.png)
+
+The range B zero-cycle figure (N0 less the pedestal and the synchroniser latency, as
+an input current) stays between 0.029 and 0.051 pA from 0 to 50 C at the three corners'
+process and supply (`make plots` at commit 7e93d3d, core view). N0 moves by whole counts
+of 0.039 pA, so the figure shows the pedestal's fraction of a count, and the leakage at
+SUM stays below one count over the whole range.
+
+## Real-number model
+
+model/channel.sv models the analog channel for the unchanged sequencer in Icarus. Every
+current is constant between switch events, so OUT moves on a straight line in each
+phase and the comparator edge is scheduled at the computed crossing plus its delay.
+
+| term | equation | parameter from |
+|---|---|---|
+| integrator | dVout/dt = -(Iin s_in + Ileak - Isink s_steer) / Cf, within 0.6 to 2.0 V | cap_bank bench (Cf), switches_off and sink_dc (Ileak) |
+| reset | Vout = Vref + Vos_ota while closed, then -Qkick / Cf at release | switches bench |
+| input-off | +(Cin (Vref + Vos_ota - Vout) / A0 - Qinput_off) / Cf | loop bench (A0), switches bench |
+| steering | -Qsteer / Cf as the sink turns to SUM | sink bench |
+| sink | Isink = Iref - Ilost + (Vsum - Vref) / Rout | sink_dc bench, operating point and .tf |
+| comparator | trips at Vth + Vos_comp, td later | comparator bench at each range's ramp |
+
+The model bench (`python3 -m measure.model_bench`, a command bench of the channel's
+configuration) runs these block decks at its own corner on the same extracted netlists
+as the channel, one transistor zero cycle and 100 pA conversion beside them, and the
+model with the parameters it read. At every corner the model's code and N0 equal the
+transistors' (128 and 21, 22, 20 at tt, ss_cold and ff_hot). The steering charge cancels
+in the code, like the kick. A first model without it, and with the kick taken from ideal
+reset edges, read N0 2 to 5 counts low while its codes agreed. The output swing of 0.6 to 2.0 V is the plan's OTA figure, not
+a measured one, and binds only above full scale.
+
+## Sequencer and flow
+
+The sequencer is checked in Icarus by the logic bench, around the channel model with
+its ideal parameters (585 checks, 0 failures): codes in both ranges within one count of
+256 Iin/Iref from zero to full scale, over and zero_bad, the window and gap counts, the
+settle wait after rst_n and after every change of range_b (idle, busy and toggled back),
+one N0 for each range, and starts while busy. The reset test starts every flop at x and
+finds no output bit unknown after two clocks of rst_n.
+
+The kit's stock OpenROAD flow (flow/run.py, also `make flow`; 91 s on 2 cores in the CI run) takes the sequencer to a
+routed block of 442 cells (67 flip-flops), 7274 um2 of cells in a core of 127 by
+125 um, with no routing violation. With a 10 MHz clock, ten times the fastest product
+clock, and a 5 % derate, the worst setup slack is 77.1 ns (slow corner) and the worst
+hold slack 0.109 ns (fast corner).
+
+## Supply
+
+The supply_current row, 23.2 uA at tt, is the current from VDDA and VDDD over a range A
+conversion on transistors, with the bench reference excluded. The sequencer runs inside
+ngspice through d_cosim and draws nothing there. OpenROAD's power report of the routed
+sequencer at a 1 MHz clock, with the typical Liberty and the tool's default switching
+activity, estimates 5.8 uA from VDDD at 1.2 V (the flow bench's sequencer_ua). With that
+estimate the channel draws about 29 uA.
 
 ## Noise estimate
 
@@ -169,20 +279,33 @@ passes the kit's KLayout DRC deck and the LVS match in a configuration of its ow
 the level shifters and the wiring between the blocks are not drawn, so the channel
 keeps its estimated loads of 20 fF on SUM and on OUT.
 
-| block | area | placement |
+| block | size | placement |
 |---|---|---|
-| ota | 89.6 by 51.1 um | input pair in one row, fingers ABBAABBAAB with a dummy at each end; mirrors and folding sources ABBA; each booster beside the cascode it drives; 1 pF MIM beside the pair |
-| cap_bank | 264 um2 with its ring | 50 fF and 80 fF MIM side by side, top plates on SUM |
-| switches | 242 um2 | XP4, XP5 and XP1 side by side in one n-well at vref; VDDA PMOS in a well of their own; SUM on Metal1 with vref beside it and every gate pad facing away |
-| sink | 47 by 68 um | steering pair sharing c in one diffusion, cascode and pull-down under the amplifier, 2 pF MIM below with its top plate on iref |
+| ota | 89.7 by 51.1 um | input pair in one row, fingers ABBAABBAAB with a dummy at each end; mirrors and folding sources ABBA; each booster beside the cascode it drives; 1 pF MIM beside the pair |
+| cap_bank | 20.5 by 12.9 um | 50 fF and 80 fF MIM side by side, top plates on SUM |
+| switches | 17.7 by 13.7 um | XP4, XP5 and XP1 side by side in one n-well at vref; VDDA PMOS in a well of their own; SUM on Metal1 with vref beside it and every gate pad facing away |
+| sink | 47.3 by 68.3 um | steering pair sharing c in one diffusion, cascode and pull-down under the amplifier, 2 pF MIM below with its top plate on iref |
 
 The extracted switches couple 34 aF from ing, 25 aF from rst and rstgb and 15 aF from
 ingb to SUM, so the 2.8 V step of rstgb at reset release moves 0.07 fC. The input
-switch was trimmed on the extracted netlist to 0.71 um.
+switch was trimmed on the extracted netlist to 0.71 um. The pictures below were drawn
+from build/gds by `make plots` at commit 7e93d3d.
 
-## Not yet shown
+![OTA](plots/layout_ota.png)
 
-The real-number model with its parameters from the block benches, the logic bench
-around it, the Icarus reset test, the OpenROAD flow of the sequencer and the plots
-are not built, and each stands in signoff/pending. The comparator and level shifters
-are not drawn.
+![Capacitor bank](plots/layout_cap_bank.png)
+
+![Switches](plots/layout_switches.png)
+
+![Sink](plots/layout_sink.png)
+
+## Limitations
+
+- The noise estimate misses both aims of the plan (the OTA's share under half of the
+  kT/C floor, and the sink's share under 0.1 fC with 20 pF on the iref pin). Range A
+  codes will carry about 8 LSB rms of noise with 20 pF on the pin, or about 2.9 LSB rms
+  with 1 pF. Both stand in signoff/pending.
+- The comparator and the level shifters are not drawn, and the wiring between the
+  blocks is an estimate.
+- The sequencer's supply current is an estimate from the flow's power report.
+- The model's output swing is the plan's OTA figure, not a measured one.

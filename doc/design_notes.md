@@ -211,3 +211,15 @@ that was kept.
   takes cin and range_b from the rows' `at` lists. The model bench sets both to 0, which
   leaves its open-loop copy, the only one it reads, unchanged.
 
+## Logic and flow
+
+- **Icarus pads both arms of a string `?:` to the same width**, so the logic bench's
+  labels came out with trailing blanks. The bench builds them with `if`.
+- **The first no-reference case could not see a missing over on an N0 of 511**, because
+  N1 ran to 511 as well. The bench restores the reference between the zero cycle and the
+  conversion.
+- **Unbounded waits let a stuck sequencer run to the watchdog**, 44 s of wall time. Every
+  wait is bounded to 4000 counts.
+- **CI's pip failed on an externally managed system Python** once PATH no longer led to
+  a Python of its own. CI installs pytest into a virtual environment in build/venv.
+
