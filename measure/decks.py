@@ -66,9 +66,9 @@ def start(deck, work, root, header, netlist, params=None):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.sp").write_text(compose(deck, root, header, netlist, params))
-    log = open(work / "run.log", "w")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT, env=env)
+    with open(work / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT, env=env)
 
 
 def finish(process, work, timeout):

@@ -48,58 +48,75 @@ module channel_model #(
     endfunction
 
     // Comparator edge
-    // One pending edge at a time. A new event cancels it, but a rise already under way keeps its crossing time.
+    // One pending edge at a time. An event that finds OUT on the other side of the threshold from the output
+    // starts an edge td later, or keeps one already under way; otherwise the next edge is td after OUT crosses
+    // the threshold on its present slope. Once an edge has fired, only a crossing in the direction of the slope
+    // can follow, so an edge is never undone by round-off at the crossing itself.
     real t_edge = 0.0;
     logic edge_value = 1'b0;
     logic edge_pending = 1'b0;
+    logic fired;
     event rescheduled;
 
     initial comp = 1'b0;
 
+    task automatic set_edge(input real at, input logic value);
+        t_edge = at;
+        edge_value = value;
+        edge_pending = 1'b1;
+    endtask
+
+    task automatic follow_slope();
+        real threshold, td;
+        threshold = VTH + VOS_COMP;
+        td = range_b ? TD_B : TD_A;
+        if (!reset && !comp && slope > 0.0 && threshold <= VOUT_MAX)
+            set_edge(t_last + (threshold - vout) / slope + td, 1'b1);
+        else if (!reset && comp && slope < 0.0 && threshold >= VOUT_MIN)
+            set_edge(t_last + (threshold - vout) / slope + td, 1'b0);
+        else
+            edge_pending = 1'b0;
+    endtask
+
     task automatic schedule();
-        real now, td, threshold;
+        real now, td, level;
+        logic above;
         now = $realtime * NS;
         td = range_b ? TD_B : TD_A;
-        threshold = VTH + VOS_COMP;
+        level = reset ? vout : clamp(vout + slope * (now - t_last));
+        above = level >= VTH + VOS_COMP;
 
-        if (vout >= threshold) begin
-            if (!(edge_pending && edge_value) && !comp) begin
-                t_edge = now + td;
-                edge_value = 1'b1;
-                edge_pending = 1'b1;
-            end
-        end else if (slope > 0.0 && threshold <= VOUT_MAX) begin
-            t_edge = now + (threshold - vout) / slope + td;
-            edge_value = 1'b1;
-            edge_pending = 1'b1;
-        end else if (comp) begin
-            t_edge = now + td;
-            edge_value = 1'b0;
-            edge_pending = 1'b1;
+        if (above != comp) begin
+            if (!(edge_pending && edge_value == above))
+                set_edge(now + td, above);
         end else begin
-            edge_pending = 1'b0;
+            follow_slope();
         end
         -> rescheduled;
     endtask
 
     always begin
         if (edge_pending) begin
+            fired = 1'b0;
             fork : wait_edge
                 begin
-                    #((t_edge - $realtime * NS) / NS);
+                    #((t_edge > $realtime * NS ? t_edge - $realtime * NS : 0.0) / NS);
                     comp = edge_value;
                     edge_pending = 1'b0;
+                    fired = 1'b1;
                 end
                 @(rescheduled);
             join_any
             disable wait_edge;
+            if (fired) follow_slope();
         end else begin
             @(rescheduled);
         end
     end
 
     // Integrator
-    always @(reset, input_on, steer, range_b, iin, iref) begin
+    // The first step at time 0 takes the switch states as they start, so that no edge is seen where none was.
+    task automatic step();
         real now;
         now = $realtime * NS;
         cf = range_b ? CF_B : CF_A;
@@ -127,6 +144,9 @@ module channel_model #(
         slope = reset ? 0.0 : -((input_on ? iin : 0.0) + ILEAK - (steer ? isink : 0.0)) / cf;
 
         schedule();
-    end
+    endtask
+
+    initial #0 step();
+    always @(reset, input_on, steer, range_b, iin, iref) step();
 
 endmodule

@@ -207,6 +207,14 @@ that was kept.
   the cascode's gm and ro. The conductance at the sum port is that of the reverse-biased
   junctions on SUM and on node c, which follows SUM while the sink is steered there. The
   row is bound from the lost-current budget instead (5e12 ohm).
+- **The model's comparator could undo its own edge.** Re-judging OUT against the
+  threshold at the instant an edge fired met round-off on the line, and with no delay
+  the edges chased each other at one time step. After an edge only a crossing in the
+  direction of OUT's slope may follow, and tests/test_model.py times the edges on known
+  lines with and without a delay.
+- **A model started with the input off saw an input-off edge at its first release**,
+  because its last input state started at on. The model takes every switch state once
+  at time 0.
 - **The loop bench failed inside the model bench** with undefined parameters, because it
   takes cin and range_b from the rows' `at` lists. The model bench sets both to 0, which
   leaves its open-loop copy, the only one it reads, unchanged.
