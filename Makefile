@@ -75,11 +75,16 @@ PLOT_ARGS_zero_tt := zero_b --corner tt --samples 0 --at temp=$(PLOT_TEMPS)
 PLOT_ARGS_zero_ss_cold := zero_b --corner ss_cold --samples 0 --at temp=$(PLOT_TEMPS)
 PLOT_ARGS_zero_ff_hot := zero_b --corner ff_hot --samples 0 --at temp=$(PLOT_TEMPS)
 
+# matplotlib and the klayout module go into build/venv, as pytest does in CI, because the system Python
+# may be externally managed.
+PLOT_PYTHON := build/venv/bin/python3
+
 plots: logic layout
-	$(PYTHON) -m pip install --quiet matplotlib
+	test -x $(PLOT_PYTHON) || $(PYTHON) -m venv build/venv
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib klayout
 	rm -rf build/plots
 	$(MAKE) --no-print-directory -j4 plot-runs
-	$(PYTHON) -m measure.plots --model build/plots/model --range-a build/plots/range_a \
+	$(PLOT_PYTHON) -m measure.plots --model build/plots/model --range-a build/plots/range_a \
 	  --loop build/plots/loop --zero build/plots/zero_tt build/plots/zero_ss_cold build/plots/zero_ff_hot \
 	  --gds build/gds --out doc/plots
 

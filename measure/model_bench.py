@@ -15,7 +15,6 @@ TIMEOUT = 1500
 
 # deck, its parameters and the figures read from it
 BLOCKS = {
-    "convert": ("benches/model_convert.sp", {}, ["code_100", "n0"]),
     "switches": ("benches/switches.sp", {}, ["q_kick_fc", "q_input_off_fc", "vos_ota_mv"]),
     "switches_off": ("benches/switches_off.sp", {}, ["i_sum_zero_fa"]),
     "sink_dc": ("benches/sink_dc.sp", {}, ["i_lost_fa", "i_sum_dump_fa", "rout_ohm"]),
@@ -23,24 +22,23 @@ BLOCKS = {
     "loop": ("benches/loop.sp", {"cin": 0, "range_b": 0}, ["a0_db"]),
     "cap_bank": ("benches/cap_bank.sp", {}, ["cf_a_ff", "cf_b_ff"]),
     "sink": ("benches/sink.sp", {}, ["q_steer_fc"]),
+    "convert": ("benches/model_convert.sp", {}, ["code_100", "n0"]),
 }
 MODEL_SOURCES = ["rtl/sequencer.sv", "model/channel.sv", "benches/model_tb.sv"]
 
 
 def run_blocks(work, header, netlist):
-    """Every block deck; the long transistor conversion runs beside the short ones"""
+    """Every block deck, one after another, with the long transistor conversion, the last entry, beside them"""
     figures = {}
-    convert_work = work / "convert"
-    deck, params, names = BLOCKS["convert"]
-    convert = decks.start(ROOT / deck, convert_work, ROOT, header, netlist, params)
+    deck, params, _ = BLOCKS["convert"]
+    convert = decks.start(ROOT / deck, work / "convert", ROOT, header, netlist, params)
     try:
         for name, (deck, params, names) in BLOCKS.items():
             if name == "convert":
-                continue
-            process = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
+                process = convert
+            else:
+                process = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
             figures[name] = read_figures(decks.finish(process, work / name, TIMEOUT), names)
-        names = BLOCKS["convert"][2]
-        figures["convert"] = read_figures(decks.finish(convert, convert_work, TIMEOUT), names)
     finally:
         if convert.poll() is None:
             convert.kill()
