@@ -229,8 +229,9 @@ as the channel, one transistor zero cycle and 100 pA conversion beside them, and
 model with the parameters it read. At every corner the model's code and N0 equal the
 transistors' (128 and 21, 22, 20 at tt, ss_cold and ff_hot). The steering charge cancels
 in the code, like the kick. A first model without it, and with the kick taken from ideal
-reset edges, read N0 2 to 5 counts low while its codes agreed. The output swing of 0.6 to 2.0 V is the plan's OTA figure, not
-a measured one, and binds only above full scale.
+reset edges, read N0 2 to 5 counts low while its codes agreed. The output swing of 0.6
+to 2.0 V is the OTA's design figure at ss_cold, not a measured one, and binds only above
+full scale.
 
 ## Sequencer and flow
 
@@ -266,9 +267,9 @@ pin the pin follows the sink amplifier's noise within the loop bandwidth, and th
 charge for that capacitance comes from SUM: 1.6 to 1.7 fC rms a code, which brings
 the estimate to about 8 LSB rms in range A and 3.5 LSB in range B. With 1 pF on the
 pin the estimate is about 2.9 and 1.1 LSB (a `signoff sim` of the noise bench at
-cpin 1 pF, tt). The comparator's noise is not included. Both aims of the plan (the
-OTA under half of the kT/C floor and the sink's share under 0.1 fC) are missed and
-stand in signoff/pending.
+cpin 1 pF, tt). The comparator's noise is not included. Both noise aims of the design
+review, R9 (the OTA under half of the kT/C floor) and R18 (the sink's share under
+0.1 fC), are missed and stand in signoff/pending.
 
 ## Layout
 
@@ -301,11 +302,11 @@ from build/gds by `make plots` at commit 7e93d3d.
 
 ## Limitations
 
-- The noise estimate misses both aims of the plan (the OTA's share under half of the
-  kT/C floor, and the sink's share under 0.1 fC with 20 pF on the iref pin). Range A
+- The noise estimate misses both noise aims of the design review (the OTA's share under
+  half of the kT/C floor, and the sink's share under 0.1 fC with 20 pF on the iref pin). Range A
   codes will carry about 8 LSB rms of noise with 20 pF on the pin, or about 2.9 LSB rms
   with 1 pF. Both stand in signoff/pending.
 - The comparator and the level shifters are not drawn, and the wiring between the
   blocks is an estimate.
 - The sequencer's supply current is an estimate from the flow's power report.
-- The model's output swing is the plan's OTA figure, not a measured one.
+- The model's output swing is the OTA's design figure, not a measured one.
