@@ -185,14 +185,14 @@ places each code edge midway between the points around it. Against the line thro
 the first and last edge, the INL is within 0.06 LSB at every corner and the DNL within
 0.07 LSB, which is the sweep's own resolution. The only terms of the model that bend
 the curve, the sink's output resistance and the OTA's finite gain, move it by far less.
-At 10, 100 and 190 pA the transistors give 13, 128 and 243, as the model does. Both plots were drawn by `make plots` at commit 7e93d3d (tt).
+At 10, 100 and 190 pA the transistors give 13, 128 and 243, as the model does. Both plots were drawn by `make plots` at commit 1941afb (tt).
 
 ## Integrator loop gain
 
 ![Loop gain with either feedback capacitor](plots/loop_gain.png)
 
 The loop gain of the integrate phase, by Tian's method on the extracted OTA, bank and
-switches at tt (`make plots` at commit 7e93d3d), crosses 0 dB at 6.2 MHz with 85 degrees
+switches at tt (`make plots` at commit 1941afb), crosses 0 dB at 6.2 MHz with 85 degrees
 of margin in range A and at 9.1 MHz with 83 degrees in range B, with nothing at the
 input. 10 pF at the input moves the crossing down to 0.9 and 1.5 MHz, with more margin.
 The reset loop, where the T-switch closes the OTA at unity, is the tighter case, with
@@ -204,7 +204,7 @@ at least 74.6 degrees over the corners (reset_phase_margin).
 
 The range B zero-cycle figure (N0 less the pedestal and the synchroniser latency, as
 an input current) stays between 0.029 and 0.051 pA from 0 to 50 C at the three corners'
-process and supply (`make plots` at commit 7e93d3d, core view). N0 moves by whole counts
+process and supply (`make plots` at commit 1941afb, core view). N0 moves by whole counts
 of 0.039 pA, so the figure shows the pedestal's fraction of a count, and the leakage at
 SUM stays below one count over the whole range.
 
@@ -290,7 +290,7 @@ keeps its estimated loads of 20 fF on SUM and on OUT.
 The extracted switches couple 34 aF from ing, 25 aF from rst and rstgb and 15 aF from
 ingb to SUM, so the 2.8 V step of rstgb at reset release moves 0.07 fC. The input
 switch was trimmed on the extracted netlist to 0.71 um. The pictures below were drawn
-from build/gds by `make plots` at commit 7e93d3d.
+from build/gds by `make plots` at commit 1941afb.
 
 ![OTA](plots/layout_ota.png)
 
