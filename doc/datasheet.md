@@ -102,8 +102,8 @@ sink's 0.58 uA were read from scratch operating-point decks that are not in the 
 
 ## Results
 
-All figures are from the `.ci/run` of commit 6c2467b on a clean clone on 2026-12-23
-(`signoff run` on each configuration in signoff/, 15.1 minutes on 8 cores), read from
+All figures are from the `.ci/run` of commit 605adf4 on a clean clone on 2026-12-23
+(`signoff run` on each configuration in signoff/, 14.5 minutes on 8 cores), read from
 build/signoff/jujrad/spec/values.csv. "core" means the channel with the OTA, capacitor
 bank, switches and sink extracted (C only) and the comparator, level shifters and kit
 buffers as schematics; "extracted" means the figure's own blocks are all extracted;
