@@ -11,6 +11,11 @@
 .param iref_after = {iref_value}
 .param cpin = 1p
 
+* dark zero
+* None by default. A deck sets t_dark to the time of the start that runs it; dark is
+* then held high for the two counts of that start pulse.
+.param t_dark = 1
+
 * review cases: sensor capacitance and extra current drawn out of SUM
 .param cin = 10p
 .param sum_leak = 0
@@ -58,20 +63,25 @@ vrst rst_s vssa pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdig})
 rrst rst_s rst_n 100
 vzero zero_s vssa 0
 rzero zero_s zero 100
+vdark dark_s vssa pwl(0 0 {t_dark} 0 {t_dark+1n} {vdig} {t_dark+2*tclk} {vdig} {t_dark+2*tclk+1n} 0)
+rdark dark_s dark 100
 vrange range_s vssa pwl(0 {range_value*vdig} {t_change} {range_value*vdig} {t_change+1n} {range_after*vdig})
 rrange range_s range_b 100
 rstart start_s start 100
 
 xchannel in vref vth iref ibias vgoff vdda vssa vddd vssd
-+ clk rst_n start zero range_b
++ clk rst_n start zero dark range_b
 + code0 code1 code2 code3 code4 code5 code6 code7
 + n0_0 n0_1 n0_2 n0_3 n0_4 n0_5 n0_6 n0_7 n0_8
-+ valid over zero_bad busy channel
++ n1_0 n1_1 n1_2 n1_3 n1_4 n1_5 n1_6 n1_7 n1_8
++ valid over under zero_bad n0_dark busy channel
 
 * readout of the output buses, bench only
 bcode code 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
 + + 32*v(code5) + 64*v(code6) + 128*v(code7) - 255*v(vssa)) / {vdig}
 bn0 n0 0 v = (v(n0_0) + 2*v(n0_1) + 4*v(n0_2) + 8*v(n0_3) + 16*v(n0_4)
 + + 32*v(n0_5) + 64*v(n0_6) + 128*v(n0_7) + 256*v(n0_8) - 511*v(vssa)) / {vdig}
+bn1 n1 0 v = (v(n1_0) + 2*v(n1_1) + 4*v(n1_2) + 8*v(n1_3) + 16*v(n1_4)
++ + 32*v(n1_5) + 64*v(n1_6) + 128*v(n1_7) + 256*v(n1_8) - 511*v(vssa)) / {vdig}
 
 .csparam tclk = {tclk_after}
