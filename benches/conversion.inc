@@ -5,7 +5,7 @@
 
 .control
 set num_threads=1
-save v(code) v(n0) v(valid) v(over) v(zero_bad) v(vddd) i(vdda) i(vddd) i(vgoff_src)
+save v(code) v(n0) v(n1) v(valid) v(over) v(under) v(zero_bad) v(n0_dark) v(vddd) i(vdda) i(vddd) i(vgoff_src)
 + v(xchannel.steer_dac) v(xchannel.cmp) v(vdda) v(vssa)
 * tran arguments as text: numbers passed through $& come out with an upper-case
 * exponent, which tran misreads, and the run then crawls
@@ -20,18 +20,23 @@ let counts_zero = (cross_zero - steer_zero) / tclk
 
 let validn = (v(valid) - v(vssa)) / (v(vddd) - v(vssa))
 let overn = (v(over) - v(vssa)) / (v(vddd) - v(vssa))
+let undern = (v(under) - v(vssa)) / (v(vddd) - v(vssa))
+let n0_darkn = (v(n0_dark) - v(vssa)) / (v(vddd) - v(vssa))
 let zero_badn = (v(zero_bad) - v(vssa)) / (v(vddd) - v(vssa))
 let k = 0
 foreach name $names
-  unlet tvalid code_read n0_read over_read
+  unlet tvalid code_read n0_read n1_read over_read under_read
   let rise_count = k + 1
   meas tran tvalid when validn=0.5 rise=$&rise_count
   let tread = tvalid + tclk / 2
   meas tran code_read find v(code) at=$&tread
   meas tran n0_read find v(n0) at=$&tread
   meas tran over_read find overn at=$&tread
+  meas tran under_read find undern at=$&tread
+  meas tran n1_read find v(n1) at=$&tread
   let code_now = floor(code_read + 0.5)
   let n0_now = floor(n0_read + 0.5)
+  let n1_now = floor(n1_read + 0.5)
 
   * ideal code of this name, 256 Iin/Iref
   let index = 0
@@ -52,12 +57,16 @@ foreach name $names
   echo "code_$name = $&code_now"
   echo "err_$name = $&err"
   echo "over_$name = $&over_read"
+  echo "under_$name = $&under_read"
+  echo "n1_$name = $&n1_now"
   let k = k + 1
 end
 echo "n0 = $&n0_now"
 
 meas tran zero_bad_read find zero_badn at=$&tread
+meas tran n0_dark_read find n0_darkn at=$&tread
 echo "zero_bad = $&zero_bad_read"
+echo "n0_dark = $&n0_dark_read"
 meas tran idda avg i(vdda) from=$&t_first to=$&tread
 meas tran iddd avg i(vddd) from=$&t_first to=$&tread
 meas tran igoff avg i(vgoff_src) from=$&t_first to=$&tread

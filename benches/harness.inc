@@ -16,9 +16,11 @@
 * then held high for the two counts of that start pulse.
 .param t_dark = 1
 
-* review cases: sensor capacitance and extra current drawn out of SUM
+* review cases: sensor capacitance, extra current drawn out of SUM, and a constant
+* current into IN beside the sensor's (dark current, or what a pad leaves)
 .param cin = 10p
 .param sum_leak = 0
+.param in_dark = 0
 
 * supplies
 * The chip's ground sits 1.8 V below the simulator's, so SUM runs near 0 V. Each
@@ -51,6 +53,7 @@ cref_out iref vssa {cpin}
 rsensor in vref 1.15e13
 csensor in vref {cin}
 isum_leak xchannel.sum vssa {sum_leak}
+iin_dark vref in {in_dark}
 
 * logic drive through 100 ohm
 * The clock is a clipped sine with edges of about 0.6 % of a period (6 ns in range

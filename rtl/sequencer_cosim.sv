@@ -1,29 +1,31 @@
-// d_cosim wrapper for the sequencer, one input and one output vector.
+// d_cosim wrapper for the sequencer, one input and two output vectors.
 //
 // d_cosim maps port position k of a vector to bit msb-k, so the XSPICE node lists read in concatenation order.
+// ngspice's Verilator shim tests each bit with (1 << i) in int, which reads bit i - 32 for i of 32 or more, so
+// no vector may be wider than 32 bits. The outputs are therefore split in two, which vlnggen lists in the order
+// that Verilator declares them; mk/logic.mk checks that order in the generated outputs.h.
 // d_cosim holds every output at 0 until the model first evaluates, which includes the operating point. We
 // therefore pass reset and input inverted, so that all zeros is the idle state (reset closed, input on), as it
 // is for the sequencer's own flops before rst_n has acted.
 //
-// | position | in_bits | signal  |   | position | out_bits | signal          |
-// |----------|---------|---------|---|----------|----------|-----------------|
-// | 0        | 6       | clk     |   | 0        | 35       | reset_n         |
-// | 1        | 5       | rst_n   |   | 1        | 34       | input_n         |
-// | 2        | 4       | start   |   | 2        | 33       | steer           |
-// | 3        | 3       | zero    |   | 3        | 32       | range           |
-// | 4        | 2       | dark    |   | 4        | 31       | valid           |
-// | 5        | 1       | range_b |   | 5        | 30       | over            |
-// | 6        | 0       | comp    |   | 6        | 29       | under           |
-// |          |         |         |   | 7        | 28       | zero_bad        |
-// |          |         |         |   | 8        | 27       | n0_dark         |
-// |          |         |         |   | 9        | 26       | busy            |
-// |          |         |         |   | 10 to 17 | 25 to 18 | code[7] to [0]  |
-// |          |         |         |   | 18 to 26 | 17 to 9  | n0[8] to [0]    |
-// |          |         |         |   | 27 to 35 | 8 to 0   | n1[8] to [0]    |
+// | position | in_bits | signal  |   | position | out_bits | signal          |   | position | count_bits | signal       |
+// |----------|---------|---------|---|----------|----------|-----------------|---|----------|------------|--------------|
+// | 0        | 6       | clk     |   | 0        | 17       | reset_n         |   | 0 to 8   | 17 to 9    | n0[8] to [0] |
+// | 1        | 5       | rst_n   |   | 1        | 16       | input_n         |   | 9 to 17  | 8 to 0     | n1[8] to [0] |
+// | 2        | 4       | start   |   | 2        | 15       | steer           |   |          |            |              |
+// | 3        | 3       | zero    |   | 3        | 14       | range           |   |          |            |              |
+// | 4        | 2       | dark    |   | 4        | 13       | valid           |   |          |            |              |
+// | 5        | 1       | range_b |   | 5        | 12       | over            |   |          |            |              |
+// | 6        | 0       | comp    |   | 6        | 11       | under           |   |          |            |              |
+// |          |         |         |   | 7        | 10       | zero_bad        |   |          |            |              |
+// |          |         |         |   | 8        | 9        | n0_dark         |   |          |            |              |
+// |          |         |         |   | 9        | 8        | busy            |   |          |            |              |
+// |          |         |         |   | 10 to 17 | 7 to 0   | code[7] to [0]  |   |          |            |              |
 
 module sequencer_cosim (
     input  logic [6:0]  in_bits,
-    output logic [35:0] out_bits
+    output logic [17:0] out_bits,
+    output logic [17:0] count_bits
 );
 
     logic reset, input_on, steer, range, valid, over, under, zero_bad, n0_dark, busy;
@@ -53,6 +55,7 @@ module sequencer_cosim (
         .busy(busy)
     );
 
-    assign out_bits = {!reset, !input_on, steer, range, valid, over, under, zero_bad, n0_dark, busy, code, n0, n1};
+    assign out_bits = {!reset, !input_on, steer, range, valid, over, under, zero_bad, n0_dark, busy, code};
+    assign count_bits = {n0, n1};
 
 endmodule
