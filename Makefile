@@ -15,7 +15,7 @@ convert: logic
 logic: build/sequencer/sequencer_cosim.so
 
 # drawn blocks, build/gds/CELL.gds
-DRAWN := cap_bank ota switches sink
+DRAWN := cap_bank ota switches sink input_esd
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: $(DRAWN:%=build/gds/%.gds)
 
