@@ -7,7 +7,8 @@ jujrad noise of one conversion, an estimate from .noise
 *   through SUM, once in each de-integration (20 pF on the pin besides the 2 pF of
 *   the sink itself).
 * Noise below one over the time between two samples cancels and is left out. The
-* comparator's noise is not included.
+* comparator's noise is not included. A dark zero samples the input as a conversion
+* does, so its N0 freezes the same input term into every code that shares it.
 
 .param vgoff=2.8
 .param tian=0
@@ -68,6 +69,7 @@ let q_input_fc = cin * sqrt(reset_uv^2 + integrate_uv^2) * 1e9
 let q_sink_fc = 2 * (cpin + 2p) * pin_uv * 1e9
 let lsb_fc = iref_value * tclk * 1e15
 let conversion_lsb = sqrt(q_input_fc^2 + q_sink_fc^2) / lsb_fc
+let dark_n0_lsb = q_input_fc / lsb_fc
 echo "ktc_uv = $&ktc_uv"
 echo "reset_uv = $&reset_uv"
 echo "ota_uv = $&ota_uv"
@@ -76,5 +78,6 @@ echo "pin_uv = $&pin_uv"
 echo "q_input_fc = $&q_input_fc"
 echo "q_sink_fc = $&q_sink_fc"
 echo "conversion_lsb = $&conversion_lsb"
+echo "dark_n0_lsb = $&dark_n0_lsb"
 .endc
 .end

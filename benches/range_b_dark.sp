@@ -7,7 +7,6 @@ jujrad range B with a dark current at IN: dark zero, then 0.5, 5 and 9.5 pA at 2
 .param range_value = 1
 .param t_first = {660*tclk}
 .csparam t_first = {t_first}
-.param t_dark = {t_first}
 
 * beam on during the dark zero's de-integration, with the input off
 isensor vref in pwl(0 0 {960*tclk} 0 {961*tclk} 0.5p {1360*tclk} 0.5p {1361*tclk} 5p
@@ -28,5 +27,7 @@ set ideals = ( "12.8" "128" "243.2" )
 
 .include $ROOT/benches/conversion.inc
 
+* after the harness, whose defaults they replace
 .param in_dark = 0.3p
+.param t_dark = {t_first}
 .end

@@ -4,7 +4,9 @@ Plan review findings
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification, and the channel was built with the fixes below. A second reading
 added S1 and S2, a reading of the layout, model and flow plan added R11 to R14,
-and a reading of the regulated sink cascode added R15 to R18. Each finding names
+a reading of the regulated sink cascode added R15 to R18, and a reading of the
+input protection, the dark zero, the quiet reference pin and the drawn core added
+R19 to R23. Each finding names
 the test or run that covers it. Rows of ``signoff/jujrad.toml`` run in CI; the
 make targets run outside CI and their results are recorded here. Where a test
 does not exist yet, or a figure misses its aim, the entry says so and the item
@@ -202,3 +204,54 @@ stands in ``signoff/pending``.
      - Row ``logic_bench`` checks the toggle between starts, the wait after
        idle and busy changes and a start kept through a change; the
        range-change rows on transistors.
+   * - R19
+     - A sink whose cascode gate is held on a capacitor drains the hold step on
+       the pin with C/gm, far longer than the waits, so the first code after a
+       range change or power-up takes a share of it.
+     - breaks the range-change and start-up rows
+     - An amplifier built for flicker noise is preferred to a held gate; a held
+       gate must keep its pin step under 0.14 mV at 20 pF.
+     - Not built yet: the sink is still the first regulated one. It stands in
+       ``signoff/pending`` with the noise aim (R18).
+   * - R20
+     - With the core drawn, ing and ingb step 2.8 V beside SUM at input-off, and
+       the reset nets step beside IN, whose charge reaches SUM only in a
+       conversion. Neither cancels against the zero cycle.
+     - costs margin, can break range_a_190pa
+     - 0.01 fF bound for ing and ingb to SUM and for the reset nets to IN,
+       0.05 fF for the rest; input-off charge measured on the extracted core.
+     - Not built yet: the core is not drawn. It stands in ``signoff/pending``.
+   * - R21
+     - The model leaves out the OTA's lag at input-off, about 0.18 count at
+       100 pA in range A, so a fractional agreement within 0.1 count fails by
+       construction.
+     - a project row fails
+     - The model's input-off term takes the lag from the loop bench's
+       unity-gain frequency.
+     - Not built yet: the fractional agreement row stands in
+       ``signoff/pending``.
+   * - R22
+     - A dark zero samples the 10 pF input like a conversion, so its N0 freezes
+       about 2.1 LSB rms (range A) or 0.9 LSB rms (range B) into every code that
+       shares it.
+     - costs margin in silicon
+     - The noise aims are judged after a normal zero. The datasheet gives the
+       dark N0's term and recommends dark zeros for range B, or a dark
+       reference that the host averages from the n1 of several dark
+       conversions.
+     - Bench ``noise`` prints ``dark_n0_lsb``: 2.06 LSB rms in range A and
+       0.91 in range B at tt (an estimate from .noise).
+   * - R23
+     - (a) Range B with 0.3 pA of dark current and a dark zero taken: a range
+       change and back, or rst_n, runs a normal zero and every later code is
+       7.7 LSB high with no trace. (b) start and dark raised together resolve
+       a clock apart about 1 % of the time, and a plain conversion launches.
+     - silent code error in use
+     - Each range keeps a dark bit beside its N0 valid bit, output as n0_dark.
+       start passes one flop more than zero, dark and range_b, whose levels
+       are taken at the synchronised start edge.
+     - Row ``logic_bench``: a dark zero, a range change and back, then a start
+       (a normal zero runs and n0_dark falls); dark raised in the same clock as
+       start, and a clock fraction before or after it. Project rows
+       ``dark_zero_0p5pa``, ``dark_zero_5pa``, ``dark_zero_9p5pa`` and
+       ``dark_zero_flag`` (range B, 0.3 pA at IN, ff_hot, core).

@@ -129,6 +129,13 @@ that was kept.
   `sequencer_cosim.v`.
 - **ngspice exits 0 when Verilator fails inside vlnggen**, so the build checks that
   the library exists.
+- **A 36-bit output vector came back scrambled.** With dark, under, n0_dark and n1 the
+  wrapper's output vector grew to 36 bits, and the first range A run read busy where
+  valid should be and no codes at all. ngspice's Verilator shim tests each output bit
+  with `1 << i` in a plain int, which for i of 32 or more reads bit i - 32. The
+  outputs now leave in two vectors of 18 bits. vlnggen lists them in the order Verilator
+  declares them, and the build checks that order in the generated outputs.h, since the
+  channel's node list depends on it.
 
 ## Comparator and level shifters
 
@@ -152,6 +159,34 @@ that was kept.
 - **The leakage copies in the switches bench broke the operating point** at ff_hot
   while they shared vref and vgoff with the integrator loop. They have sources of
   their own.
+
+## Input protection
+
+- **The kit's own analog pad would blind the channel.** Its n+ to substrate diodes draw
+  0.2 to 0.64 nA out of a pad at 1.8 V, more than range A's full scale, and the zero
+  cycle never sees it because the input is off. input_esd therefore puts only p+ in
+  an n-well on IN (XD1, 20 by 20 um), with the well tied to vref as a guard, so that
+  XD1 sees just the millivolts by which IN floats. Its current is 0.0009 fA at IN =
+  vref and 1.85 fA at 15 mV above vref at ff_hot, extracted.
+- **The positive path exists, the negative one does not.** A positive zap on IN
+  forward-biases XD1 into the guard, which XD3 (p+ at the guard in a vdda well) clamps
+  to vdda, and the vref pin takes the rest. A guard driven below vssa is caught by XD4
+  (p+ at vssa in the guard well). No junction on IN conducts when IN falls, so a
+  negative zap reaches the guard only through XD1's reverse breakdown, about 12 V in
+  the kit's model, and the path check reads -20 V at 10 mA. An n+ diode on IN in an
+  isolated p-well would close that gap, but Magic extracts n+ in a p-well as the kit's
+  dantenna, whose model jumps from about 2 fA to 72 pA between 65 and 85 mV of reverse
+  bias (a DC sweep of a 10 by 10 um dantenna at 50 C, tt). We did not try whether the
+  match would give such a diode its own p-well net. The negative direction is left to
+  the pad ring's own protection of the chip.
+- **The antenna diodes are not ESD diodes in the kit's models.** dpantenna carries
+  172 kohm um2 of series resistance and a high-injection knee, so XD1 drops about
+  5.2 V at 10 mA. The kit's diodevdd_2kv has 8 ohm, but its recombination term gives
+  about 48 fA at 15 mV, ten times the budget, and Magic does not extract it.
+  The path check bounds are taken from the dpantenna model.
+- **The series resistor XR1 (1 kohm, rppd) sits over the guard well,** so its body
+  capacitance lands on vref and the poly touches no junction. With the sensor's 10 pF
+  it adds 10 ns to the restore path of about 1.3 us.
 
 ## Layout
 
