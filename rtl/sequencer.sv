@@ -66,6 +66,7 @@ module sequencer #(
     logic range_meta, range_sync;
     logic zero_meta, zero_sync;
     logic dark_meta, dark_sync;
+    logic [1:0] zero_history, dark_history;
     logic [2:0] start_chain;
     logic start_last;
     logic pending, pending_zero, pending_dark, dark_cycle;
@@ -93,7 +94,10 @@ module sequencer #(
 
     // Synchronisers
     // start passes one flop more than zero, dark and range_b, so that a board line that sets one of them
-    // together with start has settled when the start edge takes their levels.
+    // together with start has settled when the start edge takes their levels. zero and dark count as high if
+    // any of the three clocks around the one that first saw start found them high. A pulse as wide as start's
+    // that leads it by a fraction of a clock is seen one clock earlier and one that lags it one clock later, and
+    // neither need still be high a clock after start was seen.
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             comp_chain <= '0;
@@ -103,6 +107,8 @@ module sequencer #(
             zero_sync <= 1'b0;
             dark_meta <= 1'b0;
             dark_sync <= 1'b0;
+            zero_history <= '0;
+            dark_history <= '0;
             start_chain <= '0;
             start_last <= 1'b0;
         end else begin
@@ -113,6 +119,8 @@ module sequencer #(
             zero_sync <= zero_meta;
             dark_meta <= dark;
             dark_sync <= dark_meta;
+            zero_history <= {zero_history[0], zero_sync};
+            dark_history <= {dark_history[0], dark_sync};
             start_chain <= {start_chain[1:0], start};
             start_last <= start_chain[2];
         end
@@ -132,8 +140,8 @@ module sequencer #(
     assign settling = settle_left != '0;
     assign n0_latched = range ? n0_b : n0_a;
     assign n0_valid_latched = range ? n0_valid_b : n0_valid_a;
-    assign zero_taken = pending_zero || (start_edge && zero_sync);
-    assign dark_taken = pending_dark || (start_edge && dark_sync);
+    assign zero_taken = pending_zero || (start_edge && (zero_sync || zero_history != '0));
+    assign dark_taken = pending_dark || (start_edge && (dark_sync || dark_history != '0));
     assign run_zero = zero_taken || dark_taken || !n0_valid_latched;
     assign launch = phase == IDLE && !range_change && !settling && (pending || start_edge);
     assign count_done = comp_sync || count == COUNT_FULL;
