@@ -10,6 +10,7 @@ module model_tb;
     parameter real CF_B = 130e-15;
     parameter real A0 = 1e6;
     parameter real CIN = 10e-12;
+    parameter real IDARK = 0.0;
     parameter real ILEAK = 0.0;
     parameter real QKICK = 0.0;
     parameter real QINPUT_OFF = 0.0;
@@ -27,32 +28,34 @@ module model_tb;
     parameter real INPUT = 100e-12;
     parameter integer STEPS = 16;  // sweep points per LSB
 
-    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, zero = 1'b0, range_b = 1'b0;
-    logic comp, reset, input_on, steer, range_latched, valid, over, zero_bad, busy;
+    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, zero = 1'b0, dark = 1'b0, range_b = 1'b0;
+    logic comp, reset, input_on, steer, range_latched, valid, over, under, zero_bad, n0_dark, busy;
     logic [7:0] code;
-    logic [8:0] n0;
+    logic [8:0] n0, n1;
     real iin = 0.0, iref = IREF;
 
     sequencer sequencer (
-        .clk, .rst_n, .start, .zero, .range_b, .comp, .reset, .input_on, .steer, .range(range_latched),
-        .code, .n0, .valid, .over, .zero_bad, .busy
+        .clk, .rst_n, .start, .zero, .dark, .range_b, .comp, .reset, .input_on, .steer, .range(range_latched),
+        .code, .n0, .n1, .valid, .over, .under, .zero_bad, .n0_dark, .busy
     );
 
     channel_model #(
-        .VREF(VREF), .VTH(VTH), .CF_A(CF_A), .CF_B(CF_B), .A0(A0), .CIN(CIN), .ILEAK(ILEAK), .QKICK(QKICK),
-        .QINPUT_OFF(QINPUT_OFF), .QSTEER(QSTEER), .ILOST(ILOST), .ROUT(ROUT), .VOS_OTA(VOS_OTA), .VOS_COMP(VOS_COMP),
-        .TD_A(TD_A), .TD_B(TD_B)
+        .VREF(VREF), .VTH(VTH), .CF_A(CF_A), .CF_B(CF_B), .A0(A0), .CIN(CIN), .IDARK(IDARK), .ILEAK(ILEAK),
+        .QKICK(QKICK), .QINPUT_OFF(QINPUT_OFF), .QSTEER(QSTEER), .ILOST(ILOST), .ROUT(ROUT), .VOS_OTA(VOS_OTA),
+        .VOS_COMP(VOS_COMP), .TD_A(TD_A), .TD_B(TD_B)
     ) analog (
         .iin, .iref, .reset, .input_on, .steer, .range_b(range_latched), .comp
     );
 
     always #(PERIOD / 2) clk = !clk;
 
+    // busy rises three clocks after start is seen, after start has fallen.
     task automatic convert(input real current);
         iin = current;
         @(negedge clk) start = 1'b1;
         repeat (2) @(negedge clk);
         start = 1'b0;
+        wait (busy);
         wait (!busy);
         @(negedge clk);
         if (!valid) begin

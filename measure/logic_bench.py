@@ -12,12 +12,15 @@ TIMEOUT = 300
 LOGIC_SOURCES = ["rtl/sequencer.sv", "model/channel.sv", "benches/logic_tb.sv"]
 RESET_SOURCES = ["rtl/sequencer.sv", "benches/reset_tb.sv"]
 
-# The zero_bad case moves the comparator threshold 40 mV below the reset level.
+# The zero_bad case moves the comparator threshold 40 mV below the reset level, and the dark case puts half an
+# LSB of range B at IN as dark current.
 CASES = {
     "logic": (LOGIC_SOURCES, []),
     "zero_bad": (LOGIC_SOURCES, ["-Plogic_tb.VOS_COMP=-0.1"]),
+    "dark": (LOGIC_SOURCES, ["-Plogic_tb.DARK_LSB=0.5"]),
     "reset": (RESET_SOURCES, []),
 }
+SELF_CHECKING = ("logic", "zero_bad", "dark")
 
 
 def read_count(text, name):
@@ -58,7 +61,7 @@ def run_case(work, name, sources, overrides, timeout=TIMEOUT):
 def logic_figures(outputs):
     """Figures from the outputs of every case, checked for consistency"""
     failures = checks = 0
-    for name in ("logic", "zero_bad"):
+    for name in SELF_CHECKING:
         text = outputs[name]
         count = read_count(text, "failures")
         made = read_count(text, "checks")
@@ -78,6 +81,7 @@ def logic_figures(outputs):
         "checks": checks,
         "reset_unknowns": read_count(reset, "reset_unknowns"),
         "release_unknowns": read_count(reset, "release_unknowns"),
+        "reset_not_idle": read_count(reset, "reset_not_idle"),
     }
 
 
@@ -86,7 +90,7 @@ def main():
     outputs = {name: run_case(work, name, sources, overrides) for name, (sources, overrides) in CASES.items()}
     figures = logic_figures(outputs)
 
-    for name in ("logic", "zero_bad"):
+    for name in CASES:
         for line in outputs[name].splitlines():
             if line.startswith("FAIL"):
                 print(f"{name}: {line}", file=sys.stderr)

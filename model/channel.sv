@@ -11,6 +11,7 @@ module channel_model #(
     parameter real CF_B = 130e-15,
     parameter real A0 = 1e6,
     parameter real CIN = 10e-12,
+    parameter real IDARK = 0.0,       // at IN, with the sensor current while the input is on
     parameter real ILEAK = 0.0,       // into SUM
     parameter real QKICK = 0.0,       // onto SUM at reset release
     parameter real QINPUT_OFF = 0.0,  // onto SUM at input-off
@@ -141,7 +142,7 @@ module channel_model #(
         // currents of this phase
         vsum = VREF + VOS_OTA - (vout - VREF - VOS_OTA) / A0;
         isink = iref - ILOST + (vsum - VREF) / ROUT;
-        slope = reset ? 0.0 : -((input_on ? iin : 0.0) + ILEAK - (steer ? isink : 0.0)) / cf;
+        slope = reset ? 0.0 : -((input_on ? iin + IDARK : 0.0) + ILEAK - (steer ? isink : 0.0)) / cf;
 
         schedule();
     endtask

@@ -4,6 +4,7 @@
 module model_edges_tb;
 
     parameter real TD = 100e-9;
+    parameter real DARK = 0.0;
 
     logic reset = 1'b1, input_on = 1'b0, steer = 1'b0, range_b = 1'b0;
     logic comp;
@@ -13,7 +14,7 @@ module model_edges_tb;
     integer edges = 0;
 
     // The release kick of -5 fC lifts OUT from 1.8 V to 1.9 V, 40 mV over the threshold.
-    channel_model #(.QKICK(-5e-15), .TD_A(TD), .TD_B(TD)) analog (
+    channel_model #(.QKICK(-5e-15), .IDARK(DARK), .TD_A(TD), .TD_B(TD)) analog (
         .iin, .iref, .reset, .input_on, .steer, .range_b, .comp
     );
 
@@ -29,8 +30,9 @@ module model_edges_tb;
         // release at 1 us: up at once
         #1000 reset = 1'b0;
 
-        // 1 nA in from 1.5 us: down 20 mV/us, through the threshold at 3.5 us and to 1.8 V at 6.5 us
-        #500 iin = 1e-9;
+        // 1 nA in from 1.5 us, with the dark current: down 20 mV/us, through the threshold at 3.5 us and to
+        // 1.8 V at 6.5 us
+        #500 iin = 1e-9 - DARK;
         input_on = 1'b1;
 
         // 2 nA steered out from 6.5 us: up 40 mV/us, through the threshold at 8 us

@@ -9,15 +9,18 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "sequencer" / "sequencer_cosim.so"
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 
-# comp rises 14.5 counts into the zero de-integration and 114.5 counts into the conversion's, so with the
-# synchroniser latency of 2 counts N0 = 17, N1 = 117 and the code is 100.
+# The start is a dark one. comp rises 14.5 counts into the zero de-integration and 114.5 counts into the
+# conversion's, so with the synchroniser latency of 2 counts N0 = 17, N1 = 117 and the code is 100.
 EXPECTED = {
     "busy_wait": 1,
     "n0": 17,
+    "n1": 117,
     "code": 100,
     "valid": 1,
     "over": 0,
+    "under": 0,
     "zero_bad": 0,
+    "n0_dark": 1,
     "busy": 0,
 }
 
