@@ -15,7 +15,7 @@ from measure.figures import read_figures
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "jujrad.limits.toml"
 LAYER_PROPERTIES = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-DRAWN = ["cap_bank", "ota", "switches", "sink"]
+DRAWN = ["cap_bank", "ota", "switches", "sink", "input_esd"]
 
 IREF_A = 200e-12
 CODES = 256
