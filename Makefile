@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 include mk/logic.mk
 
-.PHONY: all convert logic layout flow test signoff pytest pending crossings gmin-rerun review-runs plots plot-runs clean
+.PHONY: all convert logic layout flow test signoff pytest pending crossings gmin-rerun review-runs pad-contrast plots plot-runs clean
 
 all: convert
 
@@ -64,6 +64,11 @@ gmin-rerun: logic layout
 # Range order (R4): a zero cycle and a conversion in range B, then range A, at ff_hot
 review-runs: logic layout
 	signoff sim signoff/jujrad.toml range_order --corner ff_hot --samples 0 --out build/range_order
+
+# The kit's analog pad in input_esd's place: its current out of IN and the range A codes, outside CI
+pad-contrast: logic layout
+	signoff sim review/jujrad.pad.toml pad_leak range_a --corner tt --samples 0 -j 1 --out build/pad_contrast_tt
+	signoff sim review/jujrad.pad.toml pad_leak range_a --corner ff_hot --samples 0 -j 1 --out build/pad_contrast_ff_hot
 
 # Datasheet plots, outside CI: the runs go into build/plots/, the PNG files into doc/plots/
 PLOT_TEMPS := 0,12.5,25,37.5,50
