@@ -18,17 +18,25 @@ the comparator pedestal (the threshold sits 60 mV above the reset level, about
 subtracted from every later conversion in that range. The idea follows the
 dual-slope channel of the doctoral thesis on the DIARAD integrated diamond
 dosimeter readout ASIC (section 9.1, Design), with the offset and leakage
-removed digitally.
+removed digitally. A dark zero, run with the sensor connected and the beam off,
+also takes the sensor's dark current into N0. The signed N1 less N0 is available
+from the n1 and n0 outputs, and under flags a negative difference.
+
+The sensor reaches the channel through input_esd, whose only junction on IN is a
+p+ diode in an n-well held at vref, so it leaks femtoamperes where the kit's analog
+pad draws 0.4 to 0.6 nA out of the pin, more than range A's full scale. The same
+thesis records that failure in silicon (section 13, Revision 2 of the ASIC).
 
 ```
- sensor                        +------ cap_bank: 50 fF, +80 fF in range B -------+
- I || 1.15e13 || 10 pF         +------ reset T-switch, mid node held at vref ----+
-   |                           |                                                  |
-  in --[input switch]-- sum ---+--(-) ota, folded cascode ------------- out ------+--(+) comparator -- level_down -- comp
-                               |   (+) vref                                          (-) vth = vref + 60 mV
-                               +--[steering sink]-- iref pin (bench 200 pA or 10 pA)
-                                        dump -> vref
+ sensor                                       +---- cap_bank: 50 fF, +80 fF in range B ----+
+ I || 1.15e13 || 10 pF                        +---- reset T-switch, mid node held at vref -+
+   |                                          |                                             |
+  in --[input_esd]--[input switch]-- sum -----+--(-) ota, folded cascode ------- out -------+--(+) comparator -- level_down -- comp
+         guard at vref                        |   (+) vref                                     (-) vth = vref + 60 mV
+                                              +--[steering sink]-- iref pin (bench 200 pA or 10 pA)
+                                                       dump -> vref
  sequencer (SystemVerilog in d_cosim) -- kit buffers -- level_up -- reset, input, steer, range
+ in: start, zero, dark, range_b; out: code, n0, n1, valid, over, under, zero_bad, n0_dark, busy
 ```
 
 ## Results
@@ -120,12 +128,13 @@ Longer runs stay outside CI and their results are recorded in the docs:
 
 | command | what it does | recorded in |
 |---|---|---|
-| `make layout` | draws the OTA, capacitor bank, switches and sink into build/gds/ with KLayout | |
+| `make layout` | draws input_esd, the OTA, capacitor bank, switches and sink into build/gds/ with KLayout | |
 | `make flow` | takes the sequencer through the kit's OpenROAD flow and prints its slack, violations and current | doc/datasheet.md |
 | `make plots` | runs the model, range_a, loop and zero_b benches and draws the datasheet's plots into doc/plots/ (installs matplotlib) | doc/datasheet.md |
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges | doc/crossings.md |
 | `make gmin-rerun` | the off-state currents into SUM at gmin 1e-18 and 1e-20 | doc/design_review.rst (R11) |
 | `make review-runs` | a zero cycle and a conversion in range B, then range A, at ff_hot | doc/design_review.rst (R4) |
+| `make pad-contrast` | the kit's analog pad (sg13g2_IOPadAnalog) in input_esd's place (review/jujrad.pad.toml): its current out of IN at vref, and range A at 10, 100 and 190 pA at tt and ff_hot, about 6 minutes on one core | doc/datasheet.md |
 
 The project needs `signoff`, the project's sign-off command, installed on the
 machine with ngspice 45, Verilator, Icarus Verilog, KLayout, Python 3, the IHP SG13G2

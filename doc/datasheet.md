@@ -3,14 +3,17 @@
 jujrad is a current-input dual-slope converter for one channel of a diamond
 dosimeter readout. The sensor current is integrated on a MIM capacitor for 256
 counts and then removed by a bench reference current of the same full scale while
-a 9-bit counter runs. A zero cycle with the sensor disconnected runs first in each
-range, and its count N0 (pedestal, offsets and the constant part of the leakage)
-is subtracted from every conversion that follows. The OTA, the capacitor bank, the
-switches and the sink are drawn, and the channel simulates them extracted (C only);
-the comparator, the level shifters and the wiring between blocks stay schematic with
-estimated loads. The sequencer is synthesisable SystemVerilog, simulated inside ngspice
-with the transistors and taken through the kit's OpenROAD flow, and a real-number model
-of the channel takes its parameters from the block benches at each corner. Every figure
+a 9-bit counter runs. A zero cycle runs first in each range, and its count N0
+(pedestal, offsets and the constant part of the leakage) is subtracted from every
+conversion that follows. The zero cycle normally runs with the sensor disconnected;
+a dark zero keeps it connected, so that N0 also holds the sensor's dark current. The
+sensor reaches the channel through input_esd, an input protection whose junctions on
+IN sit at zero bias. input_esd, the OTA, the capacitor bank, the switches and the
+sink are drawn, and the channel simulates them extracted (C only); the comparator,
+the level shifters and the wiring between blocks stay schematic with estimated loads.
+The sequencer is synthesisable SystemVerilog, simulated inside ngspice with the
+transistors and taken through the kit's OpenROAD flow, and a real-number model of the
+channel takes its parameters from the block benches at each corner. Every figure
 below names the view and the run that made it.
 
 ## Operation
@@ -22,13 +25,14 @@ below names the view and the run that made it.
 
 A start pulse runs the sequence below. The range is latched at start. When the
 range has no valid N0, or the zero pin is high, the zero cycle runs first and the
-conversion follows at once.
+conversion follows at once. With the dark pin high the zero cycle is a dark zero,
+whose input stays on through its reset and integration exactly as in a conversion.
 
 | phase | counts | reset switch | input switch | sink to |
 |---|---|---|---|---|
 | idle | any | closed | on | dump |
-| zero reset | 32 | closed | off | dump |
-| zero integrate | 256 | open | off | dump |
+| zero reset | 32 | closed | off (on in a dark zero) | dump |
+| zero integrate | 256 | open | off (on in a dark zero) | dump |
 | zero gap | 1 | open | off | dump |
 | zero de-integrate | N0, up to 511 | open | off | SUM |
 | reset | 32 | closed | on | dump |
@@ -43,9 +47,57 @@ The latency cancels in the code. The gap opens the input one count before the si
 steers, so no steering charge can reach the 10 pF sensor, and the zero cycle holds
 the same gap so both cycles integrate leakage for 257 counts.
 
+| output | meaning |
+|---|---|
+| code[7:0] | N1 less N0, clamped to 0 to 255, valid with valid |
+| n1[8:0] | N1 of the last conversion |
+| n0[8:0] | N0 of the latched range |
+| valid | a conversion has finished since the last start |
+| over | N1 reached 511, N0 was 511, or the difference passed 255 |
+| under | the difference was negative, or the comparator was already high when the de-integration began (N1 = 1); the code is then 0 |
+| zero_bad | the zero cycle found the comparator already high; that N0 is not marked valid |
+| n0_dark | the latched range's N0 comes from a dark zero |
+| busy | a sequence runs, or a start waits for the settle time |
+
+under and n1 serve a dose sum. Noise spreads the codes of a small or zero input
+around N1 = N0, and clamping the negative ones at 0 would bias a sum upward (by
+0.84 LSB a code at zero input with 2.1 LSB rms of noise). A host that sums doses
+should therefore take the signed N1 less N0 from n1 and n0, and read under as a
+sign that the input went negative, for example a pad or a dark current larger than
+the signal. A range A conversion of -20 pA ends at once with under set, code 0 and
+N1 = 1, and the next conversion of 100 pA reads 128 (rows negative_input_*).
+
+A dark zero is taken with the beam off. It applies once, to the start it comes
+with, and forces a zero cycle even when the range holds a valid N0. Later starts
+use that N0 until rst_n or a range change drops it; the next zero cycle is then a
+normal one unless dark is high again, and n0_dark falls, so the host can tell. A
+dark zero pays in range B, where a dark current of 1 pA is 25 LSB. In range A a dark
+current well below 1 pA is less than a count, while a dark N0 samples the 10 pF
+input as a conversion does and freezes about 2.1 LSB rms of noise into every code
+that shares it (0.9 LSB in range B, bench noise). There a normal zero, and a dark
+reference that the host averages from the n1 of several dark conversions, is the
+better choice.
+
+### Timing of the logic inputs
+
+start passes three flops and zero, dark and range_b two. The sequence begins on
+the fourth rising clock edge after start rises (the first edge that samples it
+high counts as the first), when no settle wait runs. zero and dark count if any of
+the three clocks around the one that first saw start found them high, so a board
+may drive them together with start, as pulses of the same width; a pulse that ended
+within one clock before start also counts. start must stay high for one clock and
+low for one clock between pulses. A start taken during a sequence is dropped, not
+queued, and busy shows when that is the case; since start is taken three clocks
+after it rises, one that rises in the last three counts of a sequence runs the next.
+A start during the settle wait is kept and runs when the wait ends. rst_n clears the sequencer at once and is released through two flops.
+
 After rst_n, and after any change of range_b (idle or busy), both N0 are dropped
 and the sequencer waits 1536 counts in range A or 640 in range B, so that the sink
-reaches its new operating point. A change during a sequence aborts it.
+reaches its new operating point. A change during a sequence aborts it. The wait is
+counted in the clock of the new range, so at a change to range B the 20 kHz clock
+and the 10 pA reference must be running before range_b rises, or the wait runs at
+1 MHz and lasts 0.64 ms instead of 32 ms. At a change to range A the order is free,
+as a wait counted at 20 kHz only lasts longer.
 
 ## Reference sink
 
@@ -70,16 +122,51 @@ range B.
 
 | pin | kind | level | use |
 |---|---|---|---|
-| in | analog | near vref | sensor, return at vref |
-| vref | analog | 1.8 V | integrator reference and dump node |
+| in | analog | near vref | sensor, return at vref; through input_esd, under 5 fA at ff_hot |
+| vref | analog | 1.8 V | integrator reference, dump node and input_esd's guard |
 | vth | analog | vref + 60 mV | comparator threshold, sets the pedestal of about 16 counts |
 | iref | analog | about 0.62 V, held by the sink | bench reference sink, 200 pA or 10 pA, up to 20 pF shown |
 | ibias | analog | vdda less one PMOS Vgs | 1 uA drawn from the pin |
 | vgoff | analog | 2.8 V | off level of the PMOS gates on SUM |
 | vdda, vssa | supply | 3.0 to 3.6 V | sg13_hv MOS |
 | vddd, vssd | supply | 1.08 to 1.32 V | kit buffers and level shifter inputs |
-| clk, rst_n, start, zero, range_b | logic in | vddd | |
-| code[7:0], n0[8:0], valid, over, zero_bad, busy | logic out | vddd | |
+| clk, rst_n, start, zero, dark, range_b | logic in | vddd | start, zero, dark and range_b synchronised inside |
+| code[7:0], n0[8:0], n1[8:0], valid, over, under, zero_bad, n0_dark, busy | logic out | vddd | |
+
+## Input protection
+
+A chip puts a bond pad and its ESD protection on the in pin. The kit's analog pad
+(sg13g2_IOPadAnalog) puts n+ to substrate diodes there, which at 1.8 V draw 427 pA
+out of IN at tt and 629 pA at ff_hot, more than range A's full scale. The zero cycle
+opens the input and never sees that current, so every range A code reads 0 (with
+under set). input_esd protects the pin without that leak. The only junction on IN
+is the p+ of XD1 (400 um2) in an n-well tied to vref, the guard, so XD1 sees only the
+millivolts by which IN floats while the input is off. A 1 kohm poly resistor over
+the guard well leads on to the input switch. XD3 clamps the guard to vdda and XD4
+to vssa, and their leakage comes from the vref pin.
+
+| figure | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|
+| current into IN, IN at vref or 15 mV either side (row input_esd_leakage, at most 5 fA) | | | | extracted |
+| IN with 10 mA forced in, supplies at 0 V (row input_esd_path_up, 0.5 to 7 V) | | | | extracted |
+| IN with 10 mA drawn out, supplies at 0 V (row input_esd_path_down, -25 to -12 V) | | | | extracted |
+
+The last two rows are a DC path check, not an ESD qualification. Current into IN
+flows through XD1 into the guard and on to vdda and the vref pin, and IN rises by
+XD1's forward drop, about 5.2 V at 10 mA in the kit's model, which gives the antenna
+diode a large series resistance. Current drawn out of IN finds no junction that
+conducts forward, so IN falls until XD1 breaks down (12.1 V in the model). The
+negative direction is left to the chip's pad ring.
+
+The contrast run (`make pad-contrast`, review/jujrad.pad.toml) puts the kit's pad in
+input_esd's place and runs range A at tt and ff_hot (core view). At commit 3c73ffe
+(2026-12-23) it read:
+
+| input | corner | current out of IN at vref | codes at 10, 100, 190 pA | under |
+|---|---|---|---|---|
+| kit's analog pad | tt | 427.5 pA | 0, 0, 0 | 1, 1, 1 |
+| kit's analog pad | ff_hot | 629.3 pA | 0, 0, 0 | 1, 1, 1 |
+| input_esd | tt | 7.8 aA | 13, 128, 243 | 0, 0, 0 |
 
 ## Blocks
 

@@ -266,3 +266,16 @@ that was kept.
 - **CI's pip failed on an externally managed system Python** once PATH no longer led to
   a Python of its own. CI installs pytest into a virtual environment in build/venv.
 
+- **A zero or dark pulse raised with start was lost.** With start one flop behind
+  zero and dark, the first cut took their levels one clock after start was first
+  seen, and a one-clock pulse raised together with start was already low by then.
+  The logic bench's dark cases failed 19 times, and a zero-forced start ran no zero
+  cycle. zero and dark now count if any of the three clocks around the one that first
+  saw start found them high, which also covers a pulse that leads or lags start by a
+  fraction of a clock across an edge.
+- **The model bench read stale codes after the start synchroniser went in.** With
+  three flops on start, busy rises after a short start pulse has already fallen, so
+  the bench's wait for the end of a conversion returned at once. It now waits for
+  busy to rise first.
+- **Hold slack fell from 0.109 to 0.059 ns** with the 0.1 ns clock uncertainty. The
+  worst path is the steer flop to its output port.
