@@ -52,6 +52,10 @@ cref_out iref vssa {cpin}
 * diamond sensor, return at vref
 rsensor in vref 1.15e13
 csensor in vref {cin}
+
+* IN starts at vref. Without this hint the operating point failed at ss_cold in
+* range B, with nan on every node and input_esd's XD1 named as the trouble.
+.nodeset v(in)={vground+1.8}
 isum_leak xchannel.sum vssa {sum_leak}
 iin_dark vref in {in_dark}
 

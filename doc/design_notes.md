@@ -184,6 +184,11 @@ that was kept.
   5.2 V at 10 mA. The kit's diodevdd_2kv has 8 ohm, but its recombination term gives
   about 48 fA at 15 mV, ten times the budget, and Magic does not extract it.
   The path check bounds are taken from the dpantenna model.
+- **The channel's operating point failed at ss_cold in range B** once input_esd was in
+  place: gmin and source stepping both failed, every node ended at nan and ngspice
+  named XD1's area diode as the trouble. Without XD1 it converged, and a smaller XD1
+  did not help. The harness now gives IN a nodeset at vref, where it sits in the idle
+  state, and the operating point converges schematic and extracted.
 - **The series resistor XR1 (1 kohm, rppd) sits over the guard well,** so its body
   capacitance lands on vref and the poly touches no junction. With the sensor's 10 pF
   it adds 10 ns to the restore path of about 1.3 us.
