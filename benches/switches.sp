@@ -20,14 +20,15 @@ ibias ibias 0 1u
 xota vref sum out ibias vdda 0 ota
 xcap sum out_fb x 0 cap_bank
 vfb out_fb out 0
-xsw in sum out x vref rst rstb rstg rstgb ing ingb rng rngb vdda 0 switches
+xsw in_switch sum out x vref rst rstb rstg rstgb ing ingb rng rngb vdda 0 switches
+xesd in in_switch vref vdda 0 input_esd
 
 * wire loads and comparator input
 csum_wire sum 0 20f
 cout_wire out 0 20f
 ccomp out 0 20f
 
-* sensor, no current
+* sensor, no current, behind the input protection as in the channel
 rsensor in vref 1.15e13
 csensor in vref 10p
 

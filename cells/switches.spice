@@ -18,10 +18,11 @@ XP3 mid rst vref vdda sg13_hv_pmos w=0.5u l=0.4u
 
 * input switch and its dummy
 * The dummy is already at the minimum width, so the balance is trimmed on the switch,
-* and on the extracted netlist: the drawn ing gate runs between two SUM strips and couples
-* to SUM about twice as much as ingb does. 0.71 um nulls the extracted input-off charge
-* to within 0.003 fC at every corner, where the schematic alone reads about +0.1 fC.
-XP4 sum ingb in vref sg13_hv_pmos w=0.71u l=0.4u     ; n-well at vref, charge stays off vdda
+* on the extracted netlist and behind input_esd: the drawn ing gate runs between two SUM
+* strips and couples to SUM about twice as much as ingb does, and input_esd's 1 kohm
+* sends more of the edge to SUM (+0.023 fC at 0.71 um). 0.68 um nulls the input-off
+* charge to within 0.003 fC at every corner, where the schematic alone reads about +0.1 fC.
+XP4 sum ingb in vref sg13_hv_pmos w=0.68u l=0.4u     ; n-well at vref, charge stays off vdda
 XP5 sum ing sum vref sg13_hv_pmos w=0.3u l=0.4u      ; takes back the SUM share
 
 * range B: x to out

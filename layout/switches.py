@@ -3,7 +3,7 @@
 PMOS_L = 0.4
 NMOS_L = 0.45
 PITCH = 1.4
-XP4_W = 0.71
+XP4_W = 0.68
 
 # row 2: VDDA PMOS on the left, the range and OUT-side NMOS on the right, tops at y = 0
 P_ROW_X = 1.9
