@@ -166,26 +166,22 @@ class Block:
 
     def contacts(self, x1, y1, x2, y2, pitch=0.5):
         """Row or column of contacts inside a Metal1 box."""
-        nx = max(1, int((x2 - x1 - 0.16) / pitch) + 1)
-        ny = max(1, int((y2 - y1 - 0.16) / pitch) + 1)
-        x0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
-        y0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
-        for i in range(nx):
-            for j in range(ny):
-                cx, cy = x0 + i * pitch, y0 + j * pitch
-                self.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        self.cuts("Cont", 0.16, x1, y1, x2, y2, pitch)
 
     def vias(self, x1, y1, x2, y2, bottom="Metal1", pitch=0.5):
         """Array of cuts from metal bottom to the next one up, filling a box; the metals are the caller's."""
-        cut = CUTS[METALS.index(bottom)]
-        nx = max(1, int((x2 - x1 - 0.19) / pitch) + 1)
-        ny = max(1, int((y2 - y1 - 0.19) / pitch) + 1)
+        self.cuts(CUTS[METALS.index(bottom)], 0.19, x1, y1, x2, y2, pitch)
+
+    def cuts(self, layer, size, x1, y1, x2, y2, pitch):
+        """Square cuts of one size, centred in a box at a fixed pitch."""
+        nx = max(1, int((x2 - x1 - size) / pitch) + 1)
+        ny = max(1, int((y2 - y1 - size) / pitch) + 1)
         x0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
         y0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
         for i in range(nx):
             for j in range(ny):
                 cx, cy = x0 + i * pitch, y0 + j * pitch
-                self.rect(cut, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+                self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
 # Each block is drawn by draw() in layout/CELL.py.
