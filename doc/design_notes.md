@@ -189,6 +189,20 @@ that was kept.
   named XD1's area diode as the trouble. Without XD1 it converged, and a smaller XD1
   did not help. The harness now gives IN a nodeset at vref, where it sits in the idle
   state, and the operating point converges schematic and extracted.
+- **input_esd's resistor moved the input-off charge** from 0.002 to 0.023 fC at tt: with
+  1 kohm between the sensor's 10 pF and the switch, more of XP4's edge goes to SUM. The
+  switches bench now drives IN through input_esd, and XP4 was trimmed from 0.71 to
+  0.68 um on the extracted blocks, which gives -0.001 to -0.003 fC at the three
+  corners.
+- **back_to_back failed by one count at ss_cold** in the first run with input_esd: the
+  two 190 pA codes were 244 and 243, with fractional errors of +0.073 and -0.023 LSB.
+  The step is simulator noise at the 0.1 LSB level, not the sensor node's return. With
+  XP4 at 0.69 um the step was -0.095 LSB with the drawn rppd and +0.095 LSB with an
+  ideal 1 kohm in its place, and none with a 1 ohm one; at 0.68 um both codes are 243
+  and both fractions -0.119 LSB. The fractions of that run moved to -0.113 and -0.093
+  with a maximum step of 20 ns instead of 100 ns, and to -0.068 and -0.068 with chgtol
+  1e-17, so a whole-count row at a code boundary can flip with the time step. These
+  runs were scratch copies of the bench and are not in the project.
 - **The series resistor XR1 (1 kohm, rppd) sits over the guard well,** so its body
   capacitance lands on vref and the poly touches no junction. With the sensor's 10 pF
   it adds 10 ns to the restore path of about 1.3 us.
