@@ -37,11 +37,11 @@ stands in ``signoff/pending``.
        PMOS pair nulled at one supply leaves about 0.6 LSB at the corners.
      - costs margin, breaks range_a_190pa with R1
      - PMOS input switch with its n-well at vref and a half-width PMOS dummy on
-       SUM switched in antiphase, trimmed again on the extracted switches (XP4
-       0.71 um).
+       SUM switched in antiphase, trimmed again on the extracted switches behind
+       input_esd (XP4 0.68 um).
      - Project rows ``input_off_charge`` (every corner) and
        ``input_off_charge_mismatch`` (20 samples at tt), on the extracted
-       switches.
+       switches driven through the extracted input_esd.
    * - R3
      - Range B, ff_hot. Gate-induced drain leakage of the HV PMOS devices on
        SUM flows in both cycles and scales the code by Iref/(Iref less the

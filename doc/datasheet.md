@@ -89,7 +89,9 @@ within one clock before start also counts. start must stay high for one clock an
 low for one clock between pulses. A start taken during a sequence is dropped, not
 queued, and busy shows when that is the case; since start is taken three clocks
 after it rises, one that rises in the last three counts of a sequence runs the next.
-A start during the settle wait is kept and runs when the wait ends. rst_n clears the sequencer at once and is released through two flops.
+A start during the settle wait is kept and runs when the wait ends. rst_n clears the
+sequencer at once and is released through two flops, so that every flop leaves reset
+on the same clock.
 
 After rst_n, and after any change of range_b (idle or busy), both N0 are dropped
 and the sequencer waits 1536 counts in range A or 640 in range B, so that the sink
@@ -137,19 +139,20 @@ range B.
 
 A chip puts a bond pad and its ESD protection on the in pin. The kit's analog pad
 (sg13g2_IOPadAnalog) puts n+ to substrate diodes there, which at 1.8 V draw 427 pA
-out of IN at tt and 629 pA at ff_hot, more than range A's full scale. The zero cycle
-opens the input and never sees that current, so every range A code reads 0 (with
-under set). input_esd protects the pin without that leak. The only junction on IN
-is the p+ of XD1 (400 um2) in an n-well tied to vref, the guard, so XD1 sees only the
-millivolts by which IN floats while the input is off. A 1 kohm poly resistor over
-the guard well leads on to the input switch. XD3 clamps the guard to vdda and XD4
-to vssa, and their leakage comes from the vref pin.
+out of IN at tt and 629 pA at ff_hot (the contrast run below), more than range A's
+full scale. The zero cycle opens the input and never sees that current, so every
+range A code reads 0 (with under set). input_esd protects the pin without that leak.
+The only junction on IN is the p+ of XD1 (400 um2) in an n-well tied to vref, the
+guard, so XD1 sees only the millivolts by which IN floats while the input is off. A
+1 kohm poly resistor over the guard well leads on to the input switch. XD3 clamps the
+guard to vdda and XD4 to vssa, and their leakage comes from the vref pin. The table
+is from the CI run of the results below, on the extracted block.
 
 | figure | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| current into IN, IN at vref or 15 mV either side (row input_esd_leakage, at most 5 fA) | | | | extracted |
-| IN with 10 mA forced in, supplies at 0 V (row input_esd_path_up, 0.5 to 7 V) | | | | extracted |
-| IN with 10 mA drawn out, supplies at 0 V (row input_esd_path_down, -25 to -12 V) | | | | extracted |
+| current into IN, IN at vref or 15 mV either side (row input_esd_leakage, at most 5 fA) | 0.26 fA | 0.025 fA | 1.85 fA | extracted |
+| IN with 10 mA forced in, supplies at 0 V (row input_esd_path_up, 0.5 to 7 V) | 6.16 V | 6.18 V | 6.13 V | extracted |
+| IN with 10 mA drawn out, supplies at 0 V (row input_esd_path_down, -25 to -12 V) | -20.2 V | -20.0 V | -20.4 V | extracted |
 
 The last two rows are a DC path check, not an ESD qualification. Current into IN
 flows through XD1 into the guard and on to vdda and the vref pin, and IN rises by
@@ -159,14 +162,17 @@ conducts forward, so IN falls until XD1 breaks down (12.1 V in the model). The
 negative direction is left to the chip's pad ring.
 
 The contrast run (`make pad-contrast`, review/jujrad.pad.toml) puts the kit's pad in
-input_esd's place and runs range A at tt and ff_hot (core view). At commit 3c73ffe
-(2026-12-23) it read:
+input_esd's place and runs range A at tt and ff_hot (core view, the pad as the kit's
+schematic). At commit 3c73ffe (2026-12-23) it read the first two rows below; the
+input_esd rows are from the CI run of the results below (input_esd bench, i_mid_fa,
+and range_a).
 
-| input | corner | current out of IN at vref | codes at 10, 100, 190 pA | under |
+| input | corner | current at IN = vref | codes at 10, 100, 190 pA | under |
 |---|---|---|---|---|
-| kit's analog pad | tt | 427.5 pA | 0, 0, 0 | 1, 1, 1 |
-| kit's analog pad | ff_hot | 629.3 pA | 0, 0, 0 | 1, 1, 1 |
-| input_esd | tt | 7.8 aA | 13, 128, 243 | 0, 0, 0 |
+| kit's analog pad | tt | 427.5 pA out of IN | 0, 0, 0 | 1, 1, 1 |
+| kit's analog pad | ff_hot | 629.3 pA out of IN | 0, 0, 0 | 1, 1, 1 |
+| input_esd | tt | 0.007 fA into IN | 13, 128, 243 | 0, 0, 0 |
+| input_esd | ff_hot | 0.0009 fA into IN | 13, 128, 243 | 0, 0, 0 |
 
 ## Blocks
 
@@ -179,9 +185,10 @@ sink's 0.58 uA were read from scratch operating-point decks that are not in the 
 
 | block | content | figure at tt |
 |---|---|---|
+| input_esd | 400 um2 p+ diode from IN to a guard well at vref, 1 kohm poly resistor to the input switch, guard clamps to vdda and vssa | 1.85 fA into IN at 15 mV from vref at ff_hot (input_esd_leakage, extracted) |
 | ota | NMOS-input folded cascode, both cascodes gain-boosted, 1 pF across the inputs | 20 uA, A0 119.7 dB (119.2 to 119.8 over the corners) |
 | cap_bank | cap_cmim 50 fF SUM to OUT, 80 fF SUM to x | 50.8 fF and 131 fF (45.9 and 119 fF at ff_hot, cap bcs) |
-| switches | reset T-switch with mid node at vref, PMOS input switch with dummy, range switches | input-off charge 0.0019 fC, reset kick 0.55 fC, 0.76 fA off at SUM at ff_hot |
+| switches | reset T-switch with mid node at vref, PMOS input switch with dummy, range switches | input-off charge behind input_esd -0.0013 fC, reset kick 0.55 fC, 0.76 fA off at SUM at ff_hot |
 | sink | steering NMOS pair, regulated cascode with gate clamp and pull-down, 2 pF on the pin | error -0.083 to -0.043 % over 20 samples with ideal steering edges (signoff/sink.toml), 1.7 fA lost, 4.1e14 ohm at the sum port, 0.58 uA |
 | comparator | NMOS pair, PMOS second stage, output inverter | 2.6 uA, 305 ns from the crossing to the logic input at 4 mV/us, 0.05 mV systematic offset |
 | level_up | cross-coupled HV latch with output inverters | 0.7 ns rise, 1.3 ns fall, 0.06 ns skew |
@@ -189,11 +196,11 @@ sink's 0.58 uA were read from scratch operating-point decks that are not in the 
 
 ## Results
 
-All figures are from the `.ci/run` of commit 605adf4 on a clean clone on 2026-12-23
-(`signoff run` on each configuration in signoff/, 14.5 minutes on 8 cores), read from
-build/signoff/jujrad/spec/values.csv. "core" means the channel with the OTA, capacitor
-bank, switches and sink extracted (C only) and the comparator, level shifters and kit
-buffers as schematics; "extracted" means the figure's own blocks are all extracted;
+All figures are from the `.ci/run` of commit 9cb9137 on a clean clone on 2026-12-23
+(`signoff run` on each configuration in signoff/, 16.7 minutes on 8 cores), read from
+build/signoff/jujrad/spec/values.csv and build/signoff/input_esd/spec/values.csv. "core"
+means the channel with input_esd, the OTA, capacitor bank, switches and sink extracted
+(C only) and the comparator, level shifters and kit buffers as schematics; "extracted" means the figure's own blocks are all extracted;
 "model" is the real-number model with its parameters from core block benches at the
 same corner; "RTL" is the sequencer in Icarus; "routed" is the sequencer after the
 kit's OpenROAD flow. Where a row runs at several points or samples, the worst is
@@ -213,11 +220,11 @@ specification's.
 | integrator_phase_margin, cin 0 to 10 pF, both ranges | loop.pm_deg | at least 60 deg | extracted | 82.8 | 82.9 | 82.5 |
 | supply_current | range_a.supply_ua | at most 50 uA | core | 23.2 | | |
 | model_agreement | model.code_diff | within 1 LSB | model and core | 0 | 0 | 0 |
-| model_inl (stretch) | model.inl_lsb | at most 1 LSB | model | 0.042 | 0.057 | 0.052 |
+| model_inl (stretch) | model.inl_lsb | at most 1 LSB | model | 0.031 | 0.031 | 0.040 |
 | logic_bench | logic.failures | 0 | RTL and model | 0 | | |
 | logic_reset | logic.reset_unknowns | 0 | RTL | 0 | | |
-| flow_setup_slack, slow and fast, 10 MHz, 5 % derate | flow.setup_slack_ns | at least 0 ns | routed | 77.06 | | |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed | 0.109 | | |
+| flow_setup_slack, slow and fast, 10 MHz, 5 % derate, 0.1 ns uncertainty | flow.setup_slack_ns | at least 0 ns | routed | 78.30 | | |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed | 0.059 | | |
 | flow_route_violations | flow.route_violations | 0 | routed | 0 | | |
 | model_n0_agreement (project) | model.n0_diff | within 1 count | model and core | 0 | 0 | 0 |
 | model_sum_leakage (project) | model.ileak_fa | within 20 fA | extracted | -0.65 | -0.24 | -1.51 |
@@ -231,35 +238,43 @@ specification's.
 | model_comparator_offset (project) | model.vos_comp_mv | within 10 mV | schematic | 0.05 | 0.05 | 0.05 |
 | model_open_loop_gain (project) | model.a0_db | at least 110 dB | extracted | 119.7 | 119.2 | 119.8 |
 | reset_phase_margin (project) | loop.pm_reset_deg | at least 60 deg | extracted | 75.9 | 74.6 | 75.7 |
-| input_off_charge (project) | switches.q_input_off_fc | within 0.06 fC | core | 0.0019 | 0.0014 | 0.0017 |
-| input_off_charge_mismatch, 20 samples (project) | switches.q_input_off_fc | within 0.06 fC | core | -0.016 to 0.019 | | |
+| input_off_charge, behind input_esd (project) | switches.q_input_off_fc | within 0.06 fC | core | -0.0013 | -0.0027 | -0.0017 |
+| input_off_charge_mismatch, 20 samples (project) | switches.q_input_off_fc | within 0.06 fC | core | -0.020 to 0.016 | | |
 | sum_off_current, total (project) | switches_off.i_sum_off_fa, i_sum_total_fa | 5 fA, 20 fA | extracted | | | 0.76, 0.75 |
 | sink_loop_margin, 10 and 200 pA, 0 to 20 pF (project) | sink_loop.pm_deg | at least 60 deg | extracted | 69.4 | 70.9 | 67.8 |
 | sink_startup, pin and gate at either rail (project) | sink_startup.err_lsb | within 0.5 LSB | core | 0.0024 | 0.006 | 0.0026 |
 | range_change_b_to_a, 1 and 20 pF (project) | range_b_to_a.err_190 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
-| range_change_a_to_b, 1 and 20 pF (project) | range_a_to_b.err_9p5 | within 2 LSB | core | -0.2 to 0.8 | -0.2 | -0.2 |
+| range_change_a_to_b, 1 and 20 pF (project) | range_a_to_b.err_9p5 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
 | back_to_back, 190 pA twice (project) | back_to_back.code_step | within 0.5 LSB | core | | 0 | |
-| range_a_small_input, 0.1 pF (project) | range_a.err_190 | within 2 LSB | core | 0.8 | 0.8 | -0.2 |
-| range_b_added_leakage, 50 fA (project) | range_b.frac_err_9p5 | within 2 LSB | core | | | -1.40 |
+| range_a_small_input, 0.1 pF (project) | range_a.err_190 | within 2 LSB | core | 0.8 | -0.2 | -0.2 |
+| range_b_added_leakage, 50 fA (project) | range_b.frac_err_9p5 | within 2 LSB | core | | | -1.36 |
 | range_a_mismatch, 8 samples (project) | range_a.err_190 | within 2 LSB | core | -0.2 to 0.8 | | |
-| zero_cycle_mismatch, 8 samples (project) | zero_b.leak_pa | within 0.5 pA | core | 0.028 to 0.109 | | |
+| zero_cycle_mismatch, 8 samples (project) | zero_b.leak_pa | within 0.5 pA | core | -0.010 to 0.106 | | |
 | range_b_0p1pa, 2pa, 8pa (project) | range_b_low.err_* | within 2 LSB | core | 0.44, 0.8, 0.2 | -0.56, -0.2, 0.2 | -0.56, -0.2, 0.2 |
-| ota_noise_share (stretch, estimate) | noise.ota_uv | at most 10.2 uV | extracted | 23.6 to 26.4 | 22.3 to 25.2 | 24.7 to 27.4 |
+| input_esd_leakage, IN at vref and 15 mV either side (project) | input_esd.i_in_fa | at most 5 fA | extracted | 0.26 | 0.025 | 1.85 |
+| input_esd_path_up, input_esd_path_down, 10 mA, supplies at 0 V (project) | input_esd.v_path_up, v_path_down | 0.5 to 7 V, -25 to -12 V | extracted | 6.16, -20.2 | 6.18, -20.0 | 6.13, -20.4 |
+| dark_zero_0p5pa, 5pa, 9p5pa, 0.3 pA more at IN (project) | range_b_dark.err_* | within 2 LSB | core | | | -0.8, -1, -0.2 |
+| dark_zero_flag (project) | range_b_dark.n0_dark | high | core | | | 1 |
+| negative_input_code, under, recovery, -20 pA then 100 pA (project) | range_a_negative.code_minus20, under_minus20, err_100 | 0, high, within 2 LSB | core | 0, 1, 0 | | |
+| logic_reset_idle (project) | logic.reset_not_idle | 0 | RTL | 0 | | |
+| ota_noise_share (stretch, estimate) | noise.ota_uv | at most 10.2 uV | extracted | 23.5 to 26.3 | 22.2 to 25.0 | 24.5 to 27.3 |
 | conversion_noise, 20 pF on iref (stretch, estimate) | noise.conversion_lsb | at most 2 LSB | extracted | 8.2 (A), 3.5 (B) | 8.3, 3.6 | 8.1, 3.5 |
 
 Every row is met except the two noise aims, which are stretch rows and stand in
 signoff/pending. The range errors move by whole counts because N1 and N0 are both
 counted: the code error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2, 204.8
 in range_b_low) plus up to one count either way. The conversion benches also print the
-error before the counters round it (frac_err_*), from the comparator edges: -0.13 LSB
-at 190 pA and -0.22 LSB at 9.5 pA at tt. N0 was 21 to 23 in range A and 18 to 21 in
-range B. Each drawn block also passes its own configuration (signoff/ota.toml,
-cap_bank.toml, switches.toml, sink.toml): DRC, LVS and its row on the extracted block.
-The same run planted four faults, and each was caught by the row it aims at: a slipped
-letter in the OTA pair order (LVS of signoff/ota.toml), the sink's dump steered by the
-wrong gate (sink_accuracy), a comparator bias device drawn ten times too long
-(model_comparator_delay_a, 1.8 to 2.2 us) and an idle range change that keeps N0
-(logic_bench).
+error before the counters round it (frac_err_*), from the comparator edges: -0.04 LSB
+at 190 pA and -0.19 LSB at 9.5 pA at tt. N0 was 20 to 22 in range A and 18 to 21 in
+range B. The dark zero with 0.3 pA at IN read N0 = 26 at ff_hot, 8 counts above the
+normal zero of range_b there, as 0.3 pA is 7.7 counts. Each drawn block also passes its
+own configuration (signoff/input_esd.toml, ota.toml, cap_bank.toml, switches.toml,
+sink.toml): DRC, LVS and its rows on the extracted block. The same run planted five
+faults, and each was caught by the row it aims at: a slipped letter in the OTA pair
+order (LVS of signoff/ota.toml), the sink's dump steered by the wrong gate
+(sink_accuracy), a comparator bias device drawn ten times too long
+(model_comparator_delay_a, 1.8 to 2.2 us), an idle range change that keeps N0 (logic_bench) and a
+dark zero that opens the input at its reset release (logic_bench).
 
 ## Transfer curve and linearity
 
@@ -269,17 +284,17 @@ wrong gate (sink_accuracy), a comparator bias device drawn ten times too long
 
 The model bench sweeps range A at 16 points per LSB on the N0 of its zero cycle and
 places each code edge midway between the points around it. Against the line through
-the first and last edge, the INL is within 0.06 LSB at every corner and the DNL within
+the first and last edge, the INL is within 0.04 LSB at every corner and the DNL within
 0.07 LSB, which is the sweep's own resolution. The only terms of the model that bend
 the curve, the sink's output resistance and the OTA's finite gain, move it by far less.
-At 10, 100 and 190 pA the transistors give 13, 128 and 243, as the model does. Both plots were drawn by `make plots` at commit 1941afb (tt).
+At 10, 100 and 190 pA the transistors give 13, 128 and 243, as the model does. Both plots were drawn by `make plots` at commit a0930f3 (tt).
 
 ## Integrator loop gain
 
 ![Loop gain with either feedback capacitor](plots/loop_gain.png)
 
 The loop gain of the integrate phase, by Tian's method on the extracted OTA, bank and
-switches at tt (`make plots` at commit 1941afb), crosses 0 dB at 6.2 MHz with 85 degrees
+switches at tt (`make plots` at commit a0930f3), crosses 0 dB at 6.2 MHz with 85 degrees
 of margin in range A and at 9.1 MHz with 83 degrees in range B, with nothing at the
 input. 10 pF at the input moves the crossing down to 0.9 and 1.5 MHz, with more margin.
 The reset loop, where the T-switch closes the OTA at unity, is the tighter case, with
@@ -291,7 +306,7 @@ at least 74.6 degrees over the corners (reset_phase_margin).
 
 The range B zero-cycle figure (N0 less the pedestal and the synchroniser latency, as
 an input current) stays between 0.029 and 0.051 pA from 0 to 50 C at the three corners'
-process and supply (`make plots` at commit 1941afb, core view). N0 moves by whole counts
+process and supply (`make plots` at commit a0930f3, core view). N0 moves by whole counts
 of 0.039 pA, so the figure shows the pedestal's fraction of a count, and the leakage at
 SUM stays below one count over the whole range.
 
@@ -309,6 +324,7 @@ phase and the comparator edge is scheduled at the computed crossing plus its del
 | steering | -Qsteer / Cf as the sink turns to SUM | sink bench |
 | sink | Isink = Iref - Ilost + (Vsum - Vref) / Rout | sink_dc bench, operating point and .tf |
 | comparator | trips at Vth + Vos_comp, td later | comparator bench at each range's ramp |
+| dark current | Idark flows with Iin while the input is on | a parameter, 0 in the model bench; the logic bench's dark run sets 0.5 LSB of range B |
 
 The model bench (`python3 -m measure.model_bench`, a command bench of the channel's
 configuration) runs these block decks at its own corner on the same extracted netlists
@@ -323,17 +339,26 @@ full scale.
 ## Sequencer and flow
 
 The sequencer is checked in Icarus by the logic bench, around the channel model with
-its ideal parameters (585 checks, 0 failures): codes in both ranges within one count of
-256 Iin/Iref from zero to full scale, over and zero_bad, the window and gap counts, the
-settle wait after rst_n and after every change of range_b (idle, busy and toggled back),
-one N0 for each range, and starts while busy. The reset test starts every flop at x and
-finds no output bit unknown after two clocks of rst_n.
+its ideal parameters and a comparator delay of 0.3 count (1865 checks, 0 failures
+in three runs): codes in both ranges within one count of 256 Iin/Iref from zero to full
+scale, over, under and zero_bad, n1 against the de-integration count, the window and
+gap counts, the settle wait after rst_n and after every change of range_b (idle, busy
+and toggled back), one N0 for each range, and starts while busy. A third run puts
+0.5 LSB of range B dark current at IN: a dark zero removes it from the codes that
+follow, a normal zero after it does not, a dark zero runs with zero low and a valid
+N0, a range change and back after a dark zero brings a normal zero and drops
+n0_dark, and dark raised in the same clock as start, or a fraction of a clock before
+or after it, still gives a dark zero. The reset test starts every flop at x and finds
+no output bit unknown after two clocks of rst_n, and the reset switch closed, the
+input on and the sink at the dump from the moment rst_n falls.
 
-The kit's stock OpenROAD flow (flow/run.py, also `make flow`; 91 s on 2 cores in the CI run) takes the sequencer to a
-routed block of 442 cells (67 flip-flops), 7274 um2 of cells in a core of 127 by
-125 um, with no routing violation. With a 10 MHz clock, ten times the fastest product
-clock, and a 5 % derate, the worst setup slack is 77.1 ns (slow corner) and the worst
-hold slack 0.109 ns (fast corner).
+The kit's stock OpenROAD flow (flow/run.py, also `make flow`) takes the sequencer to
+a routed block of 550 cells, 9996 um2 of cells in a core of 21936 um2, with no
+routing violation. With a 10 MHz clock, ten
+times the fastest product clock, a 5 % derate and 0.1 ns of clock uncertainty for
+setup and hold, the worst setup slack is 78.3 ns (slow corner) and the worst hold
+slack 0.059 ns (fast corner). comp, range_b, start, zero and dark are declared
+asynchronous to their first flop, which their synchronisers make true.
 
 ## Supply
 
@@ -341,8 +366,8 @@ The supply_current row, 23.2 uA at tt, is the current from VDDA and VDDD over a 
 conversion on transistors, with the bench reference excluded. The sequencer runs inside
 ngspice through d_cosim and draws nothing there. OpenROAD's power report of the routed
 sequencer at a 1 MHz clock, with the typical Liberty and the tool's default switching
-activity, estimates 5.8 uA from VDDD at 1.2 V (the flow bench's sequencer_ua). With that
-estimate the channel draws about 29 uA.
+activity, estimates 8.6 uA from VDDD at 1.2 V (the flow bench's sequencer_ua). With that
+estimate the channel draws about 32 uA.
 
 ## Noise estimate
 
@@ -354,14 +379,17 @@ pin the pin follows the sink amplifier's noise within the loop bandwidth, and th
 charge for that capacitance comes from SUM: 1.6 to 1.7 fC rms a code, which brings
 the estimate to about 8 LSB rms in range A and 3.5 LSB in range B. With 1 pF on the
 pin the estimate is about 2.9 and 1.1 LSB (a `signoff sim` of the noise bench at
-cpin 1 pF, tt). The comparator's noise is not included. Both noise aims of the design
+cpin 1 pF, tt). The comparator's noise is not included. A dark zero samples the input
+as a conversion does, so its N0 freezes the input term into every code that shares it:
+2.06 LSB rms in range A and 0.91 LSB in range B at tt (dark_n0_lsb of the noise bench). Both noise aims of the design
 review, R9 (the OTA under half of the kT/C floor) and R18 (the sink's share under
 0.1 fC), are missed and stand in signoff/pending.
 
 ## Layout
 
-The OTA, the capacitor bank, the switches and the sink are drawn by layout/draw.py
-with the kit's PCells, every wire at coordinates written in the script. Each block
+input_esd, the OTA, the capacitor bank, the switches and the sink are drawn by
+layout/draw.py and one script a block, with the kit's PCells, every wire at
+coordinates written in the script. Each block
 passes the kit's KLayout DRC deck and the LVS match in a configuration of its own
 (signoff/CELL.toml), and the channel simulates the C-only extraction. The comparator,
 the level shifters and the wiring between the blocks are not drawn, so the channel
@@ -373,11 +401,13 @@ keeps its estimated loads of 20 fF on SUM and on OUT.
 | cap_bank | 20.5 by 12.9 um | 50 fF and 80 fF MIM side by side, top plates on SUM |
 | switches | 17.7 by 13.7 um | XP4, XP5 and XP1 side by side in one n-well at vref; VDDA PMOS in a well of their own; SUM on Metal1 with vref beside it and every gate pad facing away |
 | sink | 47.3 by 68.3 um | steering pair sharing c in one diffusion, cascode and pull-down under the amplifier, 2 pF MIM below with its top plate on iref |
+| input_esd | 85.2 by 33.7 um | XD1 (p+ on IN) and XD4 in one guard well at vref with the poly resistor over it; XD3 in a separate vdda well 3 um away; diode areas covered in Metal1 and tied to Metal2 buses; substrate ring |
 
 The extracted switches couple 34 aF from ing, 25 aF from rst and rstgb and 15 aF from
 ingb to SUM, so the 2.8 V step of rstgb at reset release moves 0.07 fC. The input
-switch was trimmed on the extracted netlist to 0.71 um. The pictures below were drawn
-from build/gds by `make plots` at commit 1941afb.
+switch was trimmed on the extracted netlist, with input_esd's 1 kohm in front of it,
+to 0.68 um. The pictures below were drawn
+from build/gds by `make plots` at commit a0930f3.
 
 ![OTA](plots/layout_ota.png)
 
@@ -387,6 +417,8 @@ from build/gds by `make plots` at commit 1941afb.
 
 ![Sink](plots/layout_sink.png)
 
+![Input protection](plots/layout_input_esd.png)
+
 ## Limitations
 
 - The noise estimate misses both noise aims of the design review (the OTA's share under
@@ -395,5 +427,7 @@ from build/gds by `make plots` at commit 1941afb.
   with 1 pF. Both stand in signoff/pending.
 - The comparator and the level shifters are not drawn, and the wiring between the
   blocks is an estimate.
+- input_esd gives IN no forward path for a negative zap; IN falls to XD1's reverse
+  breakdown. The path check is a DC check of the paths, not an ESD qualification.
 - The sequencer's supply current is an estimate from the flow's power report.
 - The model's output swing is the OTA's design figure, not a measured one.
