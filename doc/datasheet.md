@@ -163,9 +163,9 @@ negative direction is left to the chip's pad ring.
 
 The contrast run (`make pad-contrast`, review/jujrad.pad.toml) puts the kit's pad in
 input_esd's place and runs range A at tt and ff_hot (core view, the pad as the kit's
-schematic). At commit 3c73ffe (2026-12-23) it read the first two rows below; the
-input_esd rows are from the CI run of the results below (input_esd bench, i_mid_fa,
-and range_a).
+schematic). At commit ebc135d (2026-12-23, about 6 minutes on one core) it read the
+first two rows below; the input_esd rows are from the CI run of the results below
+(input_esd bench, i_mid_fa, and range_a).
 
 | input | corner | current at IN = vref | codes at 10, 100, 190 pA | under |
 |---|---|---|---|---|
