@@ -4,6 +4,10 @@
 * cascode drain does not move when the current is steered. The cascode is regulated:
 * an amplifier holds the pin at vlevel, so only the cascode gate moves between ranges.
 * sense is the amplifier's input, joined to iref at the level above.
+* Within the loop bandwidth the pin follows the amplifier's input noise, and every
+* movement of the pin is charge drawn through SUM. The pair and the level device are
+* therefore large and in weak inversion, the mirror is long and in strong inversion,
+* and a resistor rather than the devices' output resistance sets the gain.
 .subckt sink sum dump iref sense steer steerb ibias vdda vssa
 
 * steering pair
@@ -14,23 +18,25 @@ XN2 dump steerb c vssa sg13_hv_nmos w=0.3u l=0.45u     ; matches XN1
 XN3 c vcas iref vssa sg13_hv_nmos w=1u l=4u            ; long, high output resistance
 XC1 iref vssa cap_cmim w=36.5u l=36.5u                 ; 2 pF, sets the loop's fast end
 
-* pin level, about 0.1 uA into one diode
-XP1 vlevel ibias vdda vdda sg13_hv_pmos w=2u l=40u      ; large, the pin follows its noise
-XN4 vlevel vlevel vssa vssa sg13_hv_nmos w=4u l=16u     ; large, the pin follows its noise
+* pin level
+* The dump node sits at vref, so the level's current comes from the reference and
+* not from VDDA, whose ripple would otherwise reach the pin.
+XR1 dump vlevel vssa rhigh w=0.5u l=133u                    ; 3 uA
+XN4 vlevel vlevel vssa vssa sg13_hv_nmos w=160u l=8u ng=8   ; weak inversion, 1280 um2 for flicker
 
 * regulating amplifier, PMOS pair
-XP2 tail ibias vdda vdda sg13_hv_pmos w=1u l=6u        ; about 0.3 uA tail
-XP3 mirror vlevel tail vdda sg13_hv_pmos w=4u l=4u     ; long pair, most of the current
-XP4 vcas sense tail vdda sg13_hv_pmos w=4u l=4u
-XN5 mirror mirror vssa vssa sg13_hv_nmos w=4u l=1.5u    ; short, about 40 dB in all
-XN6 vcas mirror vssa vssa sg13_hv_nmos w=4u l=1.5u
+XP2 tail ibias vdda vdda sg13_hv_pmos w=12u l=4u                ; 6 uA tail
+XP3 mirror vlevel tail vdda sg13_hv_pmos w=320u l=2u ng=16      ; weak inversion, 640 um2 for flicker
+XP4 vcas sense tail vdda sg13_hv_pmos w=320u l=2u ng=16
+XN5 mirror mirror vssa vssa sg13_hv_nmos w=8u l=40u             ; gm a fifth of the pair's
+XN6 vcas mirror vssa vssa sg13_hv_nmos w=8u l=40u
+XR2 vcas mirror vssa rhigh w=0.5u l=1000u                       ; about 38 dB, loop margin at 200 pA
 
 * gate clamp
-* A replica of the cascode, diode connected from the gate to a level of its own.
-* Its source must not sit on vlevel, where its current at 200 pA feeds back into
-* the amplifier's other input and latches the loop.
+* A replica of the cascode, diode connected from the gate to a level of its own,
+* so that its current at start-up never moves vlevel.
 XP5 vclamp ibias vdda vdda sg13_hv_pmos w=0.5u l=10u
-XN8 vclamp vclamp vssa vssa sg13_hv_nmos w=1u l=4u    ; W/L of XN4
+XN8 vclamp vclamp vssa vssa sg13_hv_nmos w=2u l=3u     ; current density of XN4
 XN7 vcas vcas vclamp vssa sg13_hv_nmos w=1u l=4u       ; replica of XN3
 
 * pin pull-down
