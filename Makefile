@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 include mk/logic.mk
 
-.PHONY: all convert logic layout flow test signoff pytest pending crossings gmin-rerun review-runs pad-contrast plots plot-runs clean
+.PHONY: all convert logic layout flow test signoff pytest pending crossings gmin-rerun review-runs pad-contrast noise-devices range-change-100p plots plot-runs clean
 
 all: convert
 
@@ -64,6 +64,16 @@ gmin-rerun: logic layout
 # Range order (R4): a zero cycle and a conversion in range B, then range A, at ff_hot
 review-runs: logic layout
 	signoff sim signoff/jujrad.toml range_order --corner ff_hot --samples 0 --out build/range_order
+
+# Each device's share of the sink's charge noise, from the schematic, outside CI
+noise-devices:
+	signoff sim review/jujrad.noise.toml noise_devices --corner tt --samples 0 --out build/noise_devices
+
+# Range changes with 100 pF on the iref pin, outside CI
+range-change-100p: logic layout
+	signoff sim signoff/jujrad.toml range_b_to_a range_a_to_b --corner tt --samples 0 --at cpin=1e-10 -j 2 --out build/range_change_100p_tt
+	signoff sim signoff/jujrad.toml range_b_to_a range_a_to_b --corner ss_cold --samples 0 --at cpin=1e-10 -j 2 --out build/range_change_100p_ss_cold
+	signoff sim signoff/jujrad.toml range_b_to_a range_a_to_b --corner ff_hot --samples 0 --at cpin=1e-10 -j 2 --out build/range_change_100p_ff_hot
 
 # The kit's analog pad in input_esd's place: its current out of IN and the range A codes, outside CI
 pad-contrast: logic layout

@@ -174,9 +174,39 @@ def terms(parameters, spectra):
     return result
 
 
-def main():
+def device_shares(parameters, total, devices):
+    """Each device's share of the sink's charge noise over a de-integration and the zero cycle's, in per cent.
+
+    total and each device's spectrum are currents into SUM. The shares of uncorrelated sources add up to the total.
+    """
+    tclk, n0 = parameters["tclk"], parameters["n0"]
+
+    def variance(spectrum):
+        charge = charge_spectrum(*spectrum)
+        return window_variance(*charge, (256 + n0) * tclk) + window_variance(*charge, n0 * tclk)
+
+    whole = variance(total)
+    if whole <= 0:
+        raise ValueError("the sink's charge noise is zero")
+    shares = {name: 100 * variance(spectrum) / whole for name, spectrum in devices.items()}
+    shares["sink_lsb"] = math.sqrt(whole) / (parameters["iref_value"] * tclk)
+    return shares
+
+
+def main(argv):
     work = Path(os.environ["SIGNOFF_DIR"])
-    parameters = read_figures((work / "run.log").read_text(errors="replace"), PARAMETERS)
+    log = (work / "run.log").read_text(errors="replace")
+    if argv == ["devices"]:
+        parameters = read_figures(log, ["tclk", "iref_value", "n0"])
+        devices = {path.stem.removeprefix("device_"): read_spectrum(path) for path in sorted(work.glob("device_*.txt"))}
+        if not devices:
+            raise FileNotFoundError(f"no device spectra in {work}")
+        for name, value in device_shares(parameters, read_spectrum(work / "sum.txt"), devices).items():
+            print(f"{name if name == 'sink_lsb' else 'share_' + name + '_pct'} = {value:.4g}")
+        return
+    if argv:
+        raise ValueError(f"unknown arguments {argv}")
+    parameters = read_figures(log, PARAMETERS)
     spectra = {name: read_spectrum(work / f"{name}.txt") for name in SPECTRA}
     for name, value in terms(parameters, spectra).items():
         print(f"{name} = {value:.6g}")
@@ -184,7 +214,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (KeyError, OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)

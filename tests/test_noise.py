@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from measure.noise import (
-    Q_ELECTRON, charge_spectrum, read_spectrum, sampled_pair_variance, terms, window_variance,
+    Q_ELECTRON, charge_spectrum, device_shares, read_spectrum, sampled_pair_variance, terms, window_variance,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -218,3 +218,37 @@ def test_post_script_missing_spectrum(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "sum_high" in result.stderr
+
+
+# device shares
+
+def test_device_shares():
+    # two white sources, 3 to 1 in power, and a quiet one
+    frequency = sweep(1e-2, 1e9)
+    loud = (frequency, [math.sqrt(3e-28)] * len(frequency))
+    soft = (frequency, [math.sqrt(1e-28)] * len(frequency))
+    quiet = (frequency, [0.0] * len(frequency))
+    total = (frequency, [2e-14] * len(frequency))
+    parameters = {"tclk": 1e-6, "iref_value": 200e-12, "n0": 20}
+    shares = device_shares(parameters, total, {"loud": loud, "soft": soft, "quiet": quiet})
+    assert shares["loud"] == pytest.approx(75, rel=1e-6)
+    assert shares["soft"] == pytest.approx(25, rel=1e-6)
+    assert shares["quiet"] == 0
+    swapped = device_shares(parameters, total, {"loud": soft, "soft": loud})
+    assert (swapped["loud"], swapped["soft"]) == pytest.approx((25, 75), rel=1e-6)
+
+
+def test_device_shares_of_nothing():
+    frequency = sweep(1e-2, 1e9)
+    quiet = (frequency, [0.0] * len(frequency))
+    with pytest.raises(ValueError):
+        device_shares({"tclk": 1e-6, "iref_value": 200e-12, "n0": 20}, quiet, {"a": quiet})
+
+
+def test_post_script_devices_without_spectra(tmp_path):
+    write_run(tmp_path, {"sum": quiet_spectra()["sum"]}, "tclk = 1e-06\niref_value = 2e-10\nn0 = 20\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "measure.noise", "devices"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "no device spectra" in result.stderr
