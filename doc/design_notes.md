@@ -98,10 +98,64 @@ that was kept.
   tail of the edge charge. The start-up bench steers a second, settled sink beside the
   one under test and reads the difference.
 - **The pin follows the amplifier's noise within the loop bandwidth.** The first
-  amplifier put 52 uV rms on the pin in range A and 63 uV in range B with 20 pF on it,
-  mostly flicker noise of the small mirror and level devices. Larger level devices
-  (XN4, XP1) and a 4 um mirror bring it to 36 and 39 uV, which is still 1.5 fC, about
-  8 LSB rms in range A. A lower loop bandwidth would not settle within the waits.
+  amplifier put 52 uV rms on the pin in range A and 63 uV in range B with 20 pF on it.
+  Larger level devices (XN4, XP1) and a 4 um mirror brought it to 36 and 39 uV. With
+  each window weighted as a charge difference (below) that was 6.3 LSB rms of a
+  full-scale range A code over the de-integration and 2.8 LSB over the zero cycle's,
+  and the .noise contributions put 80 % of it on the mirror XN5 and XN6 (4 by 1.5 um
+  in weak inversion, nearly all flicker), 10 % on the pair and 8 % on the level
+  devices, not on the level devices as this note first said.
+
+## Quiet reference pin
+
+We chose an amplifier built for flicker noise over a cascode gate held on a
+capacitor. A held gate's step at the hold drains with C/gm, 3.7 ms in range A and
+74 ms in range B with 20 pF, far longer than the waits, and a minimum switch would
+leave about five times the 0.14 mV step that 0.5 LSB allows. The amplifier needs no
+change to the sequence.
+
+The kit's HV devices have a gate-referred flicker of about 5e-10 V^2 um^2/Hz at 1 Hz
+in weak inversion, NMOS and PMOS alike (the PMOS is no quieter here), and a long
+strong-inversion PMOS about 1.5e-9. So the input pair and the level device get the
+area, and the mirror a transconductance well below the pair's, which divides its
+noise by that ratio squared.
+
+- **The first try had 65 dB of gain.** XP3 and XP4 at 160 by 4 um on 4 uA, a 4 by
+  40 um mirror and XN4 at 80 by 16 um on 2 uA from vref removed the flicker, but the
+  long mirror raised the gain from 40 dB to 65 dB and the loop crossed at 25 kHz at
+  200 pA with 20 pF, against 5.3 kHz before. White noise then filled the zero cycle's
+  window: 2.2 LSB on the pin voltage. XR2 across the amplifier's outputs sets the
+  gain back to 38 dB; the crossing is 3.5 kHz and the phase margin 90 degrees.
+- **C times the pin voltage overstated the sink's share.** With the large pair the
+  pin voltage carries a white floor above the loop bandwidth, 35 to 44 % of its
+  window variance from above 100 MHz: the amplifier's output couples through XP4's
+  gate capacitance into the pin, and XP4's induced gate noise flows into it. That
+  charge moves between the pin capacitance and XP4's gate and never passes the
+  cascode. The noise bench therefore reads the pin terms from the current the sink
+  draws out of a held SUM, which is what a code integrates. On the first sink the two
+  methods agree to 0.1 % (6.28 LSB); on the rebuilt one C times the pin voltage reads
+  0.70 and 0.61 LSB with a 1 pF capacitor on vcas and 1.07 and 1.01 LSB without,
+  while the charge is 0.43 and 0.22 LSB either way.
+- **A single 320 um finger put gate resistance noise on the pin.** XP3 and XP4 are
+  16 fingers of 20 um.
+- **The sink stuck in a limit cycle at start-up with a 1 pF capacitor on vcas.** The
+  pin overshot its level by 40 mV, the amplifier drove vcas under 0.5 V, the pull-down
+  XN9 pulled the pin under the level and the cycle repeated, so the sink passed 350 nA
+  through SUM after the wait. The capacitor slowed the loop against the cascode's
+  charging of the pin and was there only for the voltage method. Without it every
+  start-up case reads within 0.05 LSB at tt.
+- **The level moved to vref.** A PMOS source from ibias carries the bias line's
+  flicker into the level, (gm_p/gm_n)^2 of it. By hand that is about 6e-12 V^2 at
+  1 Hz for a 2 uA source, more than the 4e-12 V^2 we gave the whole amplifier. XR1
+  draws the level's 3 uA from the dump node at vref, so VDDA ripple does not reach the
+  pin (a resistor from VDDA would pass 1.2 % of it).
+
+With 20 pF on the pin the sink's share is 0.49 LSB rms in range A and 0.18 LSB in
+range B at tt on the schematic (noise bench). By device (`make noise-devices`,
+schematic, tt, charge over both windows) range A is XN4 26 %, the cascode XN3 22 %
+(its own noise above the loop bandwidth), XP4 21 %, XP3 20 %, the mirror 7 % and XR1
+3 %; range B is XN3 32 %, XP3 and XP4 21 % each, XN4 17 % and the mirror 5 %. The
+amplifier and level draw 9.8 uA, 6.9 uA from VDDA and 2.9 uA from vref.
 
 ## Mismatch
 
