@@ -102,6 +102,23 @@ class Block:
         self.pcell(name, {"w": um(w), "l": um(l), "ng": ng}, x, y)
         return Mos(x, y, w, l, ng)
 
+    def resistor_chain(self, kind, w, length, count, x, y, pitch):
+        """Equal upright segments side by side, joined head to head in Metal1 into one series
+        chain that starts at the top of the first; returns the Metal1 boxes of its two ends."""
+        tops, bottoms = [], []
+        for i in range(count):
+            left = x + i * pitch
+            cell = self.pcell(kind, {"w": um(w), "l": um(length)}, left, y)
+            heads = sorted((shape.dbbox().moved(pya.DVector(left, y))
+                            for shape in cell.shapes(self.layer("Metal1")).each()), key=lambda box: box.bottom)
+            bottoms.append(heads[0])
+            tops.append(heads[-1])
+
+        for i in range(count - 1):
+            heads = bottoms if i % 2 == 0 else tops
+            self.rect("Metal1", heads[i].left, heads[i].bottom, heads[i + 1].right, heads[i + 1].top)
+        return tops[0], tops[-1] if count % 2 == 0 else bottoms[-1]
+
     def gate_contact(self, mos, k, side):
         """Poly pad with one contact beyond the gate end; side +1 above, -1 below."""
         left, right = mos.gate(k)

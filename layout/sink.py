@@ -1,74 +1,195 @@
-# sink: steering pair and regulated cascode above the 2 pF pin capacitor
+# sink: amplifier well on top, mirror and level diode below it, and along the bottom
+# the 2 pF pin capacitor, the two resistors and the steering group
 
-# row baselines (Activ bottom), um
-Y_PAIR = 0.0
-Y_CASCODE = 1.0
-Y_PULLDOWN = 3.2
-Y_NMOS = 5.0
-Y_TAP_N = 10.2
-Y_LEVEL = 12.6
-Y_CLAMP = 16.0
-Y_AMP = 18.0
-Y_TAP_P = 23.0
+# rows (Activ bottom), um
+Y_GROUP = 0.6
+Y_CLAMP = 31.5
+Y_TAP_LOW = 40.6
+Y_LEVEL = 41.8
+Y_MIRROR = 63.3
+Y_TAP_MID = 72.0
+Y_WELL = 73.3
+Y_NTAP_LOW = 74.0
+Y_BIAS = 76.0
+Y_PAIR = 78.5
+Y_NTAP_HIGH = 99.9
+Y_WELL_TOP = 101.6
 
-# The steering group sits under the amplifier to keep vcas short. Every fF of wiring
-# on vcas costs about 0.7 degrees of loop margin at 200 pA with no pin capacitance.
-X_CASCODE = 27.0
+# XP3 (A: gate vlevel, drain mirror) and XP4 (B: gate sense, drain vcas) in pairs of
+# fingers around shared drains, common-centroid
+PAIR_ORDER = "ABBAABBAABBAABBA"
 
-# Metal2 verticals
-X_VLEVEL = 0.15
-X_IBIAS = 21.0
-X_VCLAMP = 22.03
-X_DRAIN_ON = 28.03
-X_MIRROR = 28.65
-X_VCAS = 37.41
+# Metal2 tracks over the pair
+Y_TAIL = Y_PAIR + 1.5
+Y_PAIR_MIRROR = Y_PAIR + 5.5
+Y_PAIR_VCAS = Y_PAIR + 9.5
 
-# Metal2 and Metal3 horizontals
-Y_VCAS_ROW = 4.64
-Y_VCLAMP = 15.5
-Y_VLEVEL = 17.64
-Y_TAIL = 18.5
+# Resistor segments abut at this pitch, so that their implants and blocks merge.
+SEGMENT_PITCH = 0.86
+RES_Y = 0.6
+XR1_X, XR1_SEGMENTS, XR1_LENGTH = 39.0, 4, 33.25
+XR2_X, XR2_SEGMENTS, XR2_LENGTH = 43.2, 26, 38.46
 
-# pin capacitor under the transistors, iref stack beside the cascode
-MIM_X, MIM_Y, MIM_SIDE = -1.0, -39.0, 36.5
-IREF_X, IREF_Y = X_CASCODE - 0.8, 1.5
+# right-hand column: steering group, clamp pair, and the vcas and vclamp runs
+X_GROUP = 67.5
+X_CLAMP = 80.5
+X_VCAS = 86.0
+Y_VCAS = 40.1
+Y_VCLAMP = 34.6
+
+MIM_X, MIM_Y, MIM_SIDE = 0.6, 0.6, 36.5
+RING = (-1.4, -1.4, 90.2, 102.3)
+
+
+def mid(box):
+    return (box.left + box.right) / 2, (box.bottom + box.top) / 2
 
 
 def draw(block):
     via = block.via
 
-    # steering pair and cascode share node c in one diffusion column
-    cascode = block.mos("n", 1, 4, 1, X_CASCODE, Y_CASCODE)
-    steering = block.mos("n", 0.6, 0.45, 2, X_CASCODE + 3.55, Y_PAIR)
-    detector = block.mos("n", 1, 1, 1, X_CASCODE + 6.5, Y_CASCODE)
-    pulldown = block.mos("n", 0.3, 10, 1, X_CASCODE, Y_PULLDOWN)
+    # amplifier pair with a dummy finger at each end, tail at the right
+    dummy_left = block.mos("p", 20, 2, 1, 0.0, Y_PAIR)
+    pair = block.mos("p", 640, 2, 32, 3.28, Y_PAIR)
+    dummy_right = block.mos("p", 20, 2, 1, 80.34, Y_PAIR)
+    tail = block.mos("p", 12, 4, 1, 84.0, Y_PAIR)
 
-    # NMOS row: level diode, clamp pair, mirror
-    level_diode = block.mos("n", 4, 16, 1, 0.0, Y_NMOS)
-    clamp = block.mos("n", 2, 4, 2, 17.5, Y_NMOS)
-    mirror = block.mos("n", 8, 1.5, 2, 28.5, Y_NMOS)
+    # pull-down and clamp bias
+    drain_on_bias = block.mos("p", 0.3, 20, 1, 44.0, Y_BIAS)
+    clamp_bias = block.mos("p", 0.5, 10, 1, 66.0, Y_BIAS)
 
-    # PMOS: level and clamp bias, detector load, tail, input pair
-    level_bias = block.mos("p", 2, 40, 1, 0.0, Y_LEVEL)
-    detector_load = block.mos("p", 0.3, 20, 1, 7.5, Y_CLAMP)
-    clamp_bias = block.mos("p", 0.5, 10, 1, 29.5, Y_CLAMP)
-    tail = block.mos("p", 1, 6, 1, 20.0, Y_AMP)
-    input_pair = block.mos("p", 8, 4, 2, 28.5, Y_AMP)
+    # mirror, both the same way round, and the level diode
+    mirror_in = block.mos("n", 8, 40, 1, 0.0, Y_MIRROR)
+    mirror_out = block.mos("n", 8, 40, 1, 41.28, Y_MIRROR)
+    level = block.mos("n", 160, 8, 8, 0.0, Y_LEVEL)
+
+    # steering pair on the bottom edge, cascode and pull-down above it
+    cascode = block.mos("n", 1, 4, 1, X_GROUP, Y_GROUP + 1.0)
+    steering = block.mos("n", 0.6, 0.45, 2, X_GROUP + 3.55, Y_GROUP)
+    detector = block.mos("n", 1, 1, 1, X_GROUP + 6.5, Y_GROUP + 1.0)
+    pulldown = block.mos("n", 0.3, 10, 1, X_GROUP, Y_GROUP + 3.2)
+
+    # gate clamp: XN8 diode below, XN7 above
+    clamp_diode = block.mos("n", 2, 3, 1, X_CLAMP, Y_CLAMP)
+    replica = block.mos("n", 1, 4, 1, X_CLAMP, Y_CLAMP + 4.0)
 
     block.pcell("cmim", {"w": f"{MIM_SIDE}u", "l": f"{MIM_SIDE}u"}, MIM_X, MIM_Y)
 
-    # wells, implants and oxide
-    block.rect("ThickGateOx", -0.9, -1.0, 42.0, 25.0)
-    block.rect("NWell", -0.7, 11.6, 41.8, 24.7)
-    block.rect("pSD", -0.18, Y_LEVEL - 0.4, 40.86, 22.4)
+    # XR1 from dump to vlevel and XR2 from vcas to mirror, tops level
+    top = RES_Y + XR2_LENGTH
+    vlevel_head, dump_head = block.resistor_chain("rhigh", 0.5, XR1_LENGTH, XR1_SEGMENTS,
+                                                  XR1_X, top - XR1_LENGTH, SEGMENT_PITCH)
+    mirror_head, vcas_head = block.resistor_chain("rhigh", 0.5, XR2_LENGTH, XR2_SEGMENTS,
+                                                  XR2_X, RES_Y, SEGMENT_PITCH)
+
+    # well, implants and oxide
+    block.rect("NWell", -0.8, Y_WELL, 89.5, Y_WELL_TOP)
+    block.rect("pSD", -0.18, Y_BIAS - 0.4, tail.right + 0.18, Y_PAIR + 20.4)
+    block.rect("ThickGateOx", -1.0, Y_TAP_LOW - 0.4, 89.6, Y_WELL_TOP + 0.3)
+    block.rect("ThickGateOx", X_GROUP - 1.3, Y_GROUP - 1.0, 89.6, Y_TAP_LOW)
 
     # taps
-    block.ptap_strip(-0.5, Y_TAP_N, 41.5, Y_TAP_N + 0.6)
-    block.rect("Metal1", 41.0, Y_TAP_N + 0.1, 43.3, Y_TAP_N + 0.5)
-    block.pcell("ntap1", {"w": "41u", "l": "1u"}, 0.0, Y_TAP_P)
-    block.rect("Metal1", 0.1, Y_TAP_P + 0.1, 40.9, Y_TAP_P + 0.9)
-    block.label("Metal1", "vdda", 20.0, Y_TAP_P + 0.5)
-    block.substrate_ring(-2.6, MIM_Y - 1.6, 43.0, 26.0)
+    for y in (Y_TAP_LOW, Y_TAP_MID):
+        block.ptap_strip(RING[0], y, RING[2], y + 0.6)
+        for x in (RING[0], RING[2]):
+            block.rect("Metal1", x - 0.3, y + 0.1, x + 0.3, y + 0.5)
+    block.pcell("ntap1", {"w": "88.7u", "l": "1u"}, 0.0, Y_NTAP_LOW)
+    block.pcell("ntap1", {"w": "88.7u", "l": "1u"}, 0.0, Y_NTAP_HIGH)
+    block.label("Metal1", "vdda", 20.0, Y_NTAP_HIGH + 0.5)
+    block.substrate_ring(*RING)
+    tap_low, tap_mid = Y_TAP_LOW + 0.3, Y_TAP_MID + 0.3
+    ring_y = RING[1] - 0.4
+    ntap_low, ntap_high = Y_NTAP_LOW + 0.5, Y_NTAP_HIGH + 0.5
+
+    # pair: tail, mirror and vcas tracks in Metal2
+    a_columns = [2 * i + 1 for i, side in enumerate(PAIR_ORDER) if side == "A"]
+    b_columns = [2 * i + 1 for i, side in enumerate(PAIR_ORDER) if side == "B"]
+    for k in range(0, 33, 2):
+        via(pair.column_centre(k), Y_TAIL, "Metal1", "Metal2")
+    via(tail.column_centre(0), Y_TAIL, "Metal1", "Metal2")
+    block.route("Metal2", (pair.column_centre(0), Y_TAIL), (tail.column_centre(0), Y_TAIL), width=0.38)
+    for k in a_columns:
+        via(pair.column_centre(k), Y_PAIR_MIRROR, "Metal1", "Metal2")
+    block.route("Metal2", (pair.column_centre(a_columns[0]), Y_PAIR_MIRROR),
+                (pair.column_centre(a_columns[-1]), Y_PAIR_MIRROR), width=0.38)
+    for k in b_columns:
+        via(pair.column_centre(k), Y_PAIR_VCAS, "Metal1", "Metal2")
+    block.route("Metal2", (pair.column_centre(b_columns[0]), Y_PAIR_VCAS), (X_VCAS, Y_PAIR_VCAS), width=0.38)
+
+    # pair gates: vlevel below, sense above, each on a full Metal1 bar
+    a_fingers = [j for j in range(32) if PAIR_ORDER[j // 2] == "A"]
+    b_fingers = [j for j in range(32) if PAIR_ORDER[j // 2] == "B"]
+    vlevel_y = block.strap(pair, a_fingers, -1, [], clear=0.18, bar=True)
+    sense_y = block.strap(pair, b_fingers, +1, [], clear=0.18, bar=True)
+    block.label("Metal1", "sense", pair.gate_centre(b_fingers[0]), sense_y)
+
+    # dummies off: gate, source and drain on vdda; the left one also joins the two n-taps
+    for dummy in (dummy_left, dummy_right):
+        centre = dummy.gate_centre(0)
+        dummy_y = block.strap(dummy, [0], +1, [centre])
+        block.extend(dummy, 0, ntap_high)
+        block.extend(dummy, 1, ntap_high)
+        block.rect("Metal1", dummy.column_centre(0) - 0.08, dummy_y - 0.15, centre, dummy_y + 0.15)
+    block.extend(dummy_left, 0, ntap_low)
+    block.extend(dummy_left, 1, ntap_low)
+
+    # tail source to vdda
+    block.extend(tail, 1, ntap_high)
+
+    # ibias: XP6 and XP5 below, XP2 beside the pair, joined in Metal2
+    ibias_y = block.strap(drain_on_bias, [0], -1, [drain_on_bias.gate_centre(0)], clear=0.2)
+    block.strap(clamp_bias, [0], -1, [clamp_bias.gate_centre(0)], clear=0.2)
+    ibias_x = 85.2
+    tail_gate_y = block.strap(tail, [0], -1, [ibias_x])
+    for x in (drain_on_bias.gate_centre(0), clamp_bias.gate_centre(0)):
+        via(x, ibias_y, "Metal1", "Metal2")
+    via(ibias_x, tail_gate_y, "Metal1", "Metal2")
+    block.route("Metal2", (drain_on_bias.gate_centre(0), ibias_y), (ibias_x, ibias_y), (ibias_x, tail_gate_y))
+    block.label("Metal1", "ibias", clamp_bias.gate_centre(0), ibias_y)
+    block.extend(drain_on_bias, 0, ntap_low)
+    block.extend(clamp_bias, 0, ntap_low)
+
+    # level diode: drains up to the gate bar, sources down to the ptap strip
+    level_x, level_y = mid(vlevel_head)
+    level_bar = block.strap(level, list(range(8)), +1, [level_x], bar=True)
+    for k in range(1, 9, 2):
+        block.extend(level, k, level_bar)
+    for k in range(0, 9, 2):
+        block.extend(level, k, tap_low)
+
+    # vlevel: XR1's head, the level diode and the pair's bar on one Metal3 column
+    via(level_x, level_y, "Metal1", "Metal3")
+    via(level_x, level_bar, "Metal1", "Metal3")
+    via(level_x, vlevel_y, "Metal1", "Metal3")
+    block.route("Metal3", (level_x, level_y), (level_x, vlevel_y))
+
+    # mirror: both gates on one Metal1 bar, XN5's drain down to it, sources up to the ptap strip
+    mirror_x, mirror_y = mid(mirror_head)
+    mirror_bar = block.strap(mirror_in, [0], -1, [40.0])
+    block.strap(mirror_out, [0], -1, [mirror_x])
+    block.rect("Metal1", 40.0 - 0.18, mirror_bar - 0.15, mirror_x + 0.18, mirror_bar + 0.15)
+    block.extend(mirror_in, 1, mirror_bar)
+    block.extend(mirror_in, 0, tap_mid)
+    block.extend(mirror_out, 0, tap_mid)
+
+    # mirror: XR2's head, the mirror bar and the pair's A drains on one Metal3 column
+    via(mirror_x, mirror_y, "Metal1", "Metal3")
+    via(mirror_x, mirror_bar, "Metal1", "Metal3")
+    via(mirror_x, Y_PAIR_MIRROR, "Metal2", "Metal3")
+    block.route("Metal3", (mirror_x, mirror_y), (mirror_x, Y_PAIR_MIRROR))
+
+    # vcas: pair B drains and XN6 down the right edge, then along the resistor tops
+    # to XR2's head, with XN7, the cascode and XN10 tapped on the way
+    out_x = mirror_out.column_centre(1)
+    out_y = Y_MIRROR + 4.0
+    via(out_x, out_y, "Metal1", "Metal2")
+    block.route("Metal2", (out_x, out_y), (X_VCAS, out_y))
+    for y in (Y_PAIR_VCAS, out_y, Y_VCAS):
+        via(X_VCAS, y, "Metal2", "Metal3")
+    block.route("Metal3", (X_VCAS, Y_PAIR_VCAS), (X_VCAS, Y_VCAS))
+    vcas_x, vcas_y = mid(vcas_head)
+    via(vcas_x, vcas_y, "Metal1", "Metal2")
+    block.route("Metal2", (vcas_x, vcas_y), (vcas_x, Y_VCAS), (X_VCAS, Y_VCAS))
 
     # c: one short Metal1 column from the pair's shared diffusion to the cascode drain
     left, right = steering.column(1)
@@ -81,121 +202,73 @@ def draw(block):
     block.label("Metal1", "steer", steer_x, steer_y)
     block.label("Metal1", "steerb", steerb_x, steer_y)
     # up, away from the gate pads, to meet the Metal1 area rule
-    block.extend(steering, 0, 0.62)
-    block.extend(steering, 2, 0.62)
-    block.label("Metal1", "sum", steering.column_centre(0), Y_PAIR + 0.15)
-    block.label("Metal1", "dump", steering.column_centre(2), Y_PAIR + 0.15)
+    block.extend(steering, 0, Y_GROUP + 0.62)
+    block.extend(steering, 2, Y_GROUP + 0.62)
+    block.label("Metal1", "sum", steering.column_centre(0), Y_GROUP + 0.15)
+    block.label("Metal1", "dump", steering.column_centre(2), Y_GROUP + 0.15)
 
-    # iref: cascode source and pull-down drain, up to the top plate
+    # dump: over the resistors in Metal4 to XR1's far head
+    dump_x = steering.column_centre(2)
+    dump_y = Y_GROUP + 0.45
+    head_x, head_y = mid(dump_head)
+    via(dump_x, dump_y, "Metal1", "Metal4")
+    via(head_x, head_y, "Metal1", "Metal4")
+    block.route("Metal4", (dump_x, dump_y), (dump_x, head_y), (head_x, head_y))
+
+    # iref: cascode source and pull-down drain, up to TopMetal1 and over to the top plate
+    iref_x, iref_y = X_GROUP - 0.8, Y_GROUP + 1.5
     block.extend(cascode, 0, pulldown.y)
-    block.rect("Metal1", IREF_X - 0.19, IREF_Y - 0.2, cascode.column(0)[1], IREF_Y + 0.2)
-    via(IREF_X, IREF_Y, "Metal1", "Metal5")
-    block.rect("Metal5", IREF_X - 0.31, IREF_Y - 0.31, IREF_X + 0.31, IREF_Y + 0.31)
-    block.rect("TopVia1", IREF_X - 0.21, IREF_Y - 0.21, IREF_X + 0.21, IREF_Y + 0.21)
-    block.rect("TopMetal1", IREF_X - 0.82, MIM_Y + MIM_SIDE - 1.0, IREF_X + 0.82, IREF_Y + 0.82)
-    block.label("TopMetal1", "iref", IREF_X, IREF_Y - 1.5)
+    block.rect("Metal1", iref_x - 0.19, iref_y - 0.2, cascode.column(0)[1], iref_y + 0.2)
+    via(iref_x, iref_y, "Metal1", "Metal5")
+    block.rect("Metal5", iref_x - 0.31, iref_y - 0.31, iref_x + 0.31, iref_y + 0.31)
+    block.rect("TopVia1", iref_x - 0.21, iref_y - 0.21, iref_x + 0.21, iref_y + 0.21)
+    block.rect("TopMetal1", MIM_X + MIM_SIDE - 1.0, iref_y - 0.82, iref_x + 0.82, iref_y + 0.82)
+    block.label("TopMetal1", "iref", iref_x - 2.0, iref_y)
 
     # pin capacitor bottom plate to the ring
     plate_x = 10.0
-    ring_y = MIM_Y - 2.0
     block.rect("Metal5", plate_x - 0.5, ring_y - 0.19, plate_x + 0.5, MIM_Y)
     via(plate_x, ring_y, "Metal1", "Metal5")
 
-    # vcas: cascode and detector gates, up to the NMOS row and the amplifier
-    vcas_x = detector.gate_centre(0)
-    vcas_y = block.strap(cascode, [0], +1, [X_CASCODE + 3.5])
-    block.strap(detector, [0], +1, [vcas_x])
-    block.route("Metal1", (X_CASCODE + 3.5, vcas_y), (vcas_x, vcas_y))
-    via(vcas_x, vcas_y, "Metal1", "Metal2")
-    block.route("Metal2", (vcas_x, vcas_y), (vcas_x, Y_VCAS_ROW), (X_VCAS, Y_VCAS_ROW), (X_VCAS, input_pair.y + 0.3))
+    # vcas on the cascode and detector gates
+    cascode_pad = X_GROUP + 3.5
+    detector_gate = detector.gate_centre(0)
+    gate_y = block.strap(cascode, [0], +1, [cascode_pad])
+    block.strap(detector, [0], +1, [detector_gate])
+    block.route("Metal1", (cascode_pad, gate_y), (detector_gate, gate_y))
+    via(detector_gate, gate_y, "Metal1", "Metal2")
+    block.route("Metal2", (detector_gate, gate_y), (detector_gate, Y_VCAS))
 
-    # drain_on: detector drain and pull-down gate, both pads on one poly bar
+    # drain_on: XP6 down in Metal3 to the pull-down bar, the detector drain up to its other pad
+    bias_drain = drain_on_bias.column_centre(1)
     detector_drain = detector.column_centre(0)
-    drain_on_y = block.strap(pulldown, [0], +1, [X_DRAIN_ON, detector_drain])
-    via(detector_drain, 1.5, "Metal1", "Metal2")
+    drain_on_pad = X_GROUP + 1.03
+    drain_on_y = block.strap(pulldown, [0], +1, [drain_on_pad, detector_drain])
+    via(bias_drain, Y_BIAS + 0.15, "Metal1", "Metal3")
+    via(drain_on_pad, drain_on_y, "Metal1", "Metal3")
+    block.route("Metal3", (bias_drain, Y_BIAS + 0.15), (bias_drain, drain_on_y), (drain_on_pad, drain_on_y))
+    via(detector_drain, Y_GROUP + 1.5, "Metal1", "Metal2")
     via(detector_drain, drain_on_y, "Metal1", "Metal2")
-    block.route("Metal2", (detector_drain, 1.5), (detector_drain, drain_on_y))
+    block.route("Metal2", (detector_drain, Y_GROUP + 1.5), (detector_drain, drain_on_y))
 
-    # sources up to the ptap strip, XN9's to the right of the vcas riser
-    block.extend(detector, 1, Y_TAP_N + 0.3)
-    right = pulldown.column(1)[1]
-    block.rect("Metal1", pulldown.column(1)[0], pulldown.y, right + 1.8, pulldown.top)
-    block.rect("Metal1", right + 1.5, pulldown.y, right + 1.8, Y_TAP_N + 0.3)
+    # sources down to the ring
+    block.extend(detector, 1, ring_y)
+    block.extend(pulldown, 1, ring_y)
 
-    # level diode
-    level_y = block.strap(level_diode, [0], +1, [X_VLEVEL])
-    block.extend(level_diode, 0, level_y)
-    block.extend(level_diode, 1, Y_TAP_N + 0.3)
+    # vclamp: XP5 down in Metal3 to XN8's gate and XN7's source
+    clamp_drain = clamp_bias.column_centre(1)
+    vclamp_x = clamp_diode.column_centre(0)
+    via(clamp_drain, Y_BIAS + 0.25, "Metal1", "Metal3")
+    via(vclamp_x, Y_VCLAMP, "Metal1", "Metal3")
+    block.route("Metal3", (clamp_drain, Y_BIAS + 0.25), (clamp_drain, Y_VCLAMP), (vclamp_x, Y_VCLAMP))
+    block.strap(clamp_diode, [0], +1, [vclamp_x])
+    block.rect("Metal1", clamp_diode.column(0)[0], clamp_diode.y, clamp_diode.column(0)[1], replica.y)
+    block.extend(clamp_diode, 1, ring_y)
 
-    # clamp pair: XN8 diode above, XN7 diode below on the vcas line
-    vclamp_y = block.strap(clamp, [0], +1, [21.6])
-    block.extend(clamp, 1, vclamp_y)
-    block.rect("Metal1", 21.6, vclamp_y - 0.15, clamp.column(1)[1], vclamp_y + 0.15)
-    block.strap(clamp, [1], -1, [clamp.column_centre(2)])
-    block.extend(clamp, 2, Y_VCAS_ROW)
-    block.extend(clamp, 0, Y_TAP_N + 0.3)
-
-    # mirror: both gates on one bar, XN5 diode at column 0
-    mirror_y = block.strap(mirror, [0, 1], +1, [X_MIRROR])
-    block.extend(mirror, 0, mirror_y)
-    block.extend(mirror, 1, Y_TAP_N + 0.3)
-    block.extend(mirror, 2, Y_VCAS_ROW)
-    block.route("Metal1", (clamp.column_centre(2), Y_VCAS_ROW), (mirror.column_centre(2), Y_VCAS_ROW))
-    via(mirror.column_centre(2), Y_VCAS_ROW, "Metal1", "Metal2")
-    block.route("Metal2", (mirror.column_centre(2), Y_VCAS_ROW), (vcas_x, Y_VCAS_ROW))
-
-    # vlevel: diode up to XP1 and across to XP3's gate
-    via(X_VLEVEL, level_y, "Metal1", "Metal2")
-    via(X_VLEVEL, level_bias.y + 1.0, "Metal1", "Metal2")
-    via(X_VLEVEL, Y_VLEVEL, "Metal2", "Metal3")
-    block.route("Metal2", (X_VLEVEL, level_y), (X_VLEVEL, Y_VLEVEL))
-    vlevel_pad = 30.8
-    block.strap(input_pair, [0], -1, [vlevel_pad])
-    via(vlevel_pad, Y_VLEVEL, "Metal1", "Metal3")
-    block.route("Metal3", (X_VLEVEL, Y_VLEVEL), (vlevel_pad, Y_VLEVEL))
-
-    # vclamp: XN8 up to XP5
-    via(X_VCLAMP, vclamp_y, "Metal1", "Metal2")
-    via(X_VCLAMP, Y_VCLAMP, "Metal2", "Metal3")
-    block.route("Metal2", (X_VCLAMP, vclamp_y), (X_VCLAMP, Y_VCLAMP))
-    clamp_bias_drain = clamp_bias.column_centre(0)
-    via(clamp_bias_drain, clamp_bias.y + 0.25, "Metal1", "Metal3")
-    block.route("Metal3", (X_VCLAMP, Y_VCLAMP), (clamp_bias_drain, Y_VCLAMP), (clamp_bias_drain, clamp_bias.y + 0.25))
-
-    # drain_on down from the detector load
-    via(X_DRAIN_ON, drain_on_y, "Metal1", "Metal2")
-    via(X_DRAIN_ON, detector_load.y + 0.15, "Metal1", "Metal2")
-    block.route("Metal2", (X_DRAIN_ON, drain_on_y), (X_DRAIN_ON, detector_load.y + 0.15))
-
-    # mirror and vcas down from the input pair
-    via(X_MIRROR, mirror_y, "Metal1", "Metal2")
-    via(X_MIRROR, input_pair.y + 0.3, "Metal1", "Metal2")
-    block.route("Metal2", (X_MIRROR, mirror_y), (X_MIRROR, input_pair.y + 0.3))
-    via(X_VCAS, input_pair.y + 0.3, "Metal1", "Metal2")
-
-    # tail
-    for x in (tail.column_centre(1), input_pair.column_centre(1)):
-        via(x, Y_TAIL, "Metal1", "Metal3")
-    block.route("Metal3", (tail.column_centre(1), Y_TAIL), (input_pair.column_centre(1), Y_TAIL))
-
-    # sense
-    sense_x = 35.2
-    sense_y = block.strap(input_pair, [1], +1, [sense_x])
-    block.label("Metal1", "sense", sense_x, sense_y)
-
-    # ibias: XP1 above, XP6 and XP5 below, joined in Metal1; XP2 by Metal2
-    ibias_y = block.strap(level_bias, [0], +1, [12.0, 31.0])
-    bias_low = block.strap(detector_load, [0], -1, [12.0, X_IBIAS])
-    block.strap(clamp_bias, [0], -1, [31.0])
-    for x in (12.0, 31.0):
-        block.route("Metal1", (x, ibias_y), (x, bias_low))
-    tail_bias = block.strap(tail, [0], +1, [X_IBIAS])
-    via(X_IBIAS, bias_low, "Metal1", "Metal2")
-    via(X_IBIAS, tail_bias, "Metal1", "Metal2")
-    block.route("Metal2", (X_IBIAS, bias_low), (X_IBIAS, tail_bias))
-    block.label("Metal1", "ibias", 12.0, ibias_y)
-
-    # vdda sources up to the n-tap
-    tap_mid = Y_TAP_P + 0.5
-    for mos, k in ((level_bias, 1), (detector_load, 0), (clamp_bias, 1), (tail, 0)):
-        block.extend(mos, k, tap_mid)
+    # XN7: gate and drain on vcas
+    replica_pad = replica.gate(0)[1] - 0.24
+    replica_y = block.strap(replica, [0], +1, [replica_pad])
+    block.extend(replica, 1, replica_y)
+    block.rect("Metal1", replica_pad, replica_y - 0.19, replica.column(1)[1], replica_y + 0.19)
+    via(replica_pad, replica_y, "Metal1", "Metal2")
+    block.route("Metal2", (replica_pad, replica_y), (replica_pad, Y_VCAS))
