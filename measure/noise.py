@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -174,6 +175,20 @@ def terms(parameters, spectra):
     return result
 
 
+def device_name(name):
+    """A resistor drawn as segments (xr2a, xr2b, ...) counts as one device (xr2)"""
+    match = re.fullmatch(r"(xr\d+)[a-z]", name)
+    return match.group(1) if match else name
+
+
+def sum_spectra(spectra):
+    """Power sum of uncorrelated spectra on one sweep"""
+    frequency = spectra[0][0]
+    if any(other[0] != frequency for other in spectra[1:]):
+        raise ValueError("the spectra are not on one sweep")
+    return frequency, [math.sqrt(sum(spectrum[1][k] ** 2 for spectrum in spectra)) for k in range(len(frequency))]
+
+
 def device_shares(parameters, total, devices):
     """Each device's share of the sink's charge noise over a de-integration and the zero cycle's, in per cent.
 
@@ -198,9 +213,12 @@ def main(argv):
     log = (work / "run.log").read_text(errors="replace")
     if argv == ["devices"]:
         parameters = read_figures(log, ["tclk", "iref_value", "n0"])
-        devices = {path.stem.removeprefix("device_"): read_spectrum(path) for path in sorted(work.glob("device_*.txt"))}
+        devices = {}
+        for path in sorted(work.glob("device_*.txt")):
+            devices.setdefault(device_name(path.stem.removeprefix("device_")), []).append(read_spectrum(path))
         if not devices:
             raise FileNotFoundError(f"no device spectra in {work}")
+        devices = {name: sum_spectra(spectra) for name, spectra in devices.items()}
         for name, value in device_shares(parameters, read_spectrum(work / "sum.txt"), devices).items():
             print(f"{name if name == 'sink_lsb' else 'share_' + name + '_pct'} = {value:.4g}")
         return
