@@ -12,6 +12,27 @@ xint oo_int out_int vdda loop_copy reset=0 input=1
 xron oo_ron out_ron vdda loop_copy reset=1 input=1
 xroff oo_roff out_roff vdda loop_copy reset=1 input=0
 
+* lag of SUM behind OUT: the integrate copy closed, an AC current into IN
+* No probe breaks this loop, so the OTA drives its own load, and -(v(sum) - v(vref))/v(out)
+* is 1/A of the OTA as the integrator loads it.
+xlag_ota lag_vref lag_sum lag_out lag_ibias vdda 0 ota
+ilag_bias lag_ibias 0 1u
+vlag_ref lag_ref_src 0 1.8
+rlag_ref lag_ref_src lag_vref 100
+xlag_cap lag_sum lag_out lag_x 0 cap_bank
+xlag_sw lag_in lag_sum lag_out lag_x lag_vref 0 vdda 0 lag_goff lag_goff 0 lag_rng lag_rngb vdda 0 switches
+vlag_goff lag_goff 0 {vgoff}
+vlag_rng lag_rng 0 {range_b*vdd}
+vlag_rngb lag_rngb 0 {(1-range_b)*vdd}
+rlag_sensor lag_in lag_vref 1.15e13
+clag_sensor lag_in lag_vref {max(cin,1e-18)}
+clag_sum lag_sum 0 20f
+clag_out lag_out 0 20f
+clag_comp lag_out 0 20f
+rlag_dc lag_sum lag_out 10g noisy=0
+llag_dc lag_sum lag_out 1e12
+ilag_in 0 lag_in dc 0 ac {1-tian}
+
 * open-loop gain: unity feedback at DC through the inductor, inn held by 1 F
 xol ol_inp ol_inn ol_out ol_ibias vdda 0 ota
 vol_inp ol_inp ol_ref dc 0 ac {1-tian}
@@ -43,6 +64,21 @@ let a0_db = vdb(ol_out)[0]
 let gm_us = real(i(vgm_out))[0]*1e6
 if (a0_db < 40) | (gm_us < 1)
   echo "ERROR: open-loop gain or gm out of range"
+  quit 1
+end
+
+* OTA unity-gain frequency from 1/A = 1/A0 + jf/fu at 10 kHz
+* The lag of SUM behind a ramp at OUT needs the OTA's own fu. ugf_hz is the loop's
+* crossover, fu times the feedback factor.
+let inv_gain = (v(lag_vref) - v(lag_sum))/v(lag_out)
+let fu_all = real(frequency)/imag(inv_gain)
+if abs(real(frequency[160]) - 1e4) > 1
+  echo "ERROR: the loop bench's sweep has no point at 10 kHz"
+  quit 1
+end
+let fu_hz = fu_all[160]
+if fu_hz < 1e6
+  echo "ERROR: OTA unity-gain frequency out of range"
   quit 1
 end
 
@@ -102,10 +138,12 @@ let pm_reset_deg = min(pm_ron, pm_roff)
 let ugf_hz = ugf_int
 let a0_db = ac1.a0_db
 let gm_us = ac1.gm_us
+let fu_hz = ac1.fu_hz
 echo "pm_deg = $&pm_deg"
 echo "pm_reset_deg = $&pm_reset_deg"
 echo "ugf_hz = $&ugf_hz"
 echo "a0_db = $&a0_db"
 echo "gm_us = $&gm_us"
+echo "fu_hz = $&fu_hz"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Model bench: block parameters at this corner, the real-number model, and one transistor conversion"""
+"""Model bench: block parameters at this corner, the real-number model, and a transistor conversion in each range"""
 
 import csv
 import os
@@ -11,37 +11,46 @@ from measure.figures import read_figures
 from measure.inl import nonlinearity, worst
 
 ROOT = Path(__file__).resolve().parent.parent
-TIMEOUT = 1500
+TIMEOUT = 1800
 
 # deck, its parameters and the figures read from it
+# The loop runs with 10 pF at the input read the OTA's unity-gain frequency as each range's integrator loads it.
 BLOCKS = {
     "switches": ("benches/switches.sp", {}, ["q_kick_fc", "q_input_off_fc", "vos_ota_mv"]),
     "switches_off": ("benches/switches_off.sp", {}, ["i_sum_zero_fa"]),
     "sink_dc": ("benches/sink_dc.sp", {}, ["i_lost_fa", "i_sum_dump_fa", "rout_ohm"]),
     "comparator": ("benches/comparator.sp", {}, ["offset_mv", "delay_a_ns", "logic_ns", "delay_b_us"]),
-    "loop": ("benches/loop.sp", {"cin": 0, "range_b": 0}, ["a0_db"]),
+    "loop": ("benches/loop.sp", {"cin": 0, "range_b": 0}, ["a0_db", "gm_us"]),
+    "loop_a": ("benches/loop.sp", {"cin": 1e-11, "range_b": 0}, ["fu_hz"]),
+    "loop_b": ("benches/loop.sp", {"cin": 1e-11, "range_b": 1}, ["fu_hz"]),
     "cap_bank": ("benches/cap_bank.sp", {}, ["cf_a_ff", "cf_b_ff"]),
     "sink": ("benches/sink.sp", {}, ["q_steer_fc"]),
-    "convert": ("benches/model_convert.sp", {}, ["code_100", "n0"]),
+    "convert": ("benches/model_convert.sp", {}, ["code_100", "n0", "frac_err_100"]),
+    "convert_b": ("benches/model_convert_b.sp", {}, ["code_9p5", "n0", "frac_err_9p5"]),
 }
+CONVERSIONS = ("convert", "convert_b")
+MODEL_FIGURES = ["model_code", "model_n0", "model_frac", "model_code_b", "model_n0_b", "model_frac_b"]
 MODEL_SOURCES = ["rtl/sequencer.sv", "model/channel.sv", "benches/model_tb.sv"]
 
 
 def run_blocks(work, header, netlist):
-    """Every block deck, one after another, with the long transistor conversion, the last entry, beside them"""
+    """Every block deck, one after another, with the two long transistor conversions beside them"""
     figures = {}
-    deck, params, _ = BLOCKS["convert"]
-    convert = decks.start(ROOT / deck, work / "convert", ROOT, header, netlist, params)
+    started = {}
     try:
+        for name in CONVERSIONS:
+            deck, params, _ = BLOCKS[name]
+            started[name] = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
         for name, (deck, params, names) in BLOCKS.items():
-            if name == "convert":
-                process = convert
+            if name in started:
+                process = started[name]
             else:
                 process = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
             figures[name] = read_figures(decks.finish(process, work / name, TIMEOUT), names)
     finally:
-        if convert.poll() is None:
-            convert.kill()
+        for process in started.values():
+            if process.poll() is None:
+                process.kill()
     return figures
 
 
@@ -53,7 +62,11 @@ def model_parameters(figures):
         "CF_A": figures["cap_bank"]["cf_a_ff"] * 1e-15,
         "CF_B": figures["cap_bank"]["cf_b_ff"] * 1e-15,
         "A0": 10 ** (figures["loop"]["a0_db"] / 20),
-        "ILEAK": (leak["i_sum_zero_fa"] + sink["i_sum_dump_fa"]) * 1e-15,
+        "GM": figures["loop"]["gm_us"] * 1e-6,
+        "FU_A": figures["loop_a"]["fu_hz"],
+        "FU_B": figures["loop_b"]["fu_hz"],
+        "ILEAK": leak["i_sum_zero_fa"] * 1e-15,
+        "IDUMP": sink["i_sum_dump_fa"] * 1e-15,
         "QKICK": switches["q_kick_fc"] * 1e-15,
         "QINPUT_OFF": switches["q_input_off_fc"] * 1e-15,
         "QSTEER": figures["sink"]["q_steer_fc"] * 1e-15,
@@ -66,8 +79,22 @@ def model_parameters(figures):
     }
 
 
+def read_model_log(text):
+    """The model bench's figures and its transfer curve; a missing figure or a garbled point raises ValueError"""
+    points = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "point":
+            if len(fields) != 4:
+                raise ValueError(f"garbled point line: {line}")
+            points.append((float(fields[1]), int(fields[2]), int(fields[3])))
+    if not points:
+        raise ValueError("the model bench printed no transfer curve")
+    return read_figures(text, MODEL_FIGURES), points
+
+
 def run_model(work, parameters):
-    """The model bench in Icarus: the main code, its N0 and the swept points"""
+    """The model bench in Icarus: both ranges' codes, N0 and fractions, and the range A transfer curve"""
     work.mkdir(parents=True, exist_ok=True)
     image = work / "model_tb.vvp"
     overrides = [f"-Pmodel_tb.{name}={value:.12e}" for name, value in parameters.items()]
@@ -79,18 +106,7 @@ def run_model(work, parameters):
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "ERROR" in result.stdout:
         raise RuntimeError(f"model bench failed, see {work / 'model.log'}")
-
-    points = []
-    for line in result.stdout.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "point":
-            if len(fields) != 4:
-                raise ValueError(f"garbled point line: {line}")
-            points.append((float(fields[1]), int(fields[2]), int(fields[3])))
-    main = read_figures(result.stdout, ["model_code", "model_n0"])
-    if not points:
-        raise ValueError("the model bench printed no transfer curve")
-    return main, points
+    return read_model_log(result.stdout)
 
 
 def main():
@@ -112,12 +128,15 @@ def main():
         writer.writerow(["code", "inl_lsb"])
         writer.writerows((k + 1, value) for k, value in enumerate(inl))
 
-    transistor = figures["convert"]
+    transistor, transistor_b = figures["convert"], figures["convert_b"]
     printed = {
         "cf_a_ff": figures["cap_bank"]["cf_a_ff"],
         "cf_b_ff": figures["cap_bank"]["cf_b_ff"],
         "a0_db": figures["loop"]["a0_db"],
-        "ileak_fa": parameters["ILEAK"] * 1e15,
+        "gm_us": figures["loop"]["gm_us"],
+        "fu_a_mhz": parameters["FU_A"] * 1e-6,
+        "fu_b_mhz": parameters["FU_B"] * 1e-6,
+        "ileak_fa": (parameters["ILEAK"] + parameters["IDUMP"]) * 1e15,
         "ilost_fa": figures["sink_dc"]["i_lost_fa"],
         "rout_ohm": figures["sink_dc"]["rout_ohm"],
         "q_kick_fc": figures["switches"]["q_kick_fc"],
@@ -133,6 +152,17 @@ def main():
         "transistor_n0": transistor["n0"],
         "code_diff": model["model_code"] - transistor["code_100"],
         "n0_diff": model["model_n0"] - transistor["n0"],
+        "model_frac_100": model["model_frac"],
+        "transistor_frac_100": transistor["frac_err_100"],
+        "frac_diff_a": model["model_frac"] - transistor["frac_err_100"],
+        "model_code_9p5": model["model_code_b"],
+        "model_n0_b": model["model_n0_b"],
+        "transistor_code_9p5": transistor_b["code_9p5"],
+        "transistor_n0_b": transistor_b["n0"],
+        "code_diff_b": model["model_code_b"] - transistor_b["code_9p5"],
+        "model_frac_9p5": model["model_frac_b"],
+        "transistor_frac_9p5": transistor_b["frac_err_9p5"],
+        "frac_diff_b": model["model_frac_b"] - transistor_b["frac_err_9p5"],
         "inl_lsb": abs(worst(inl)),
         "dnl_lsb": abs(worst(dnl)),
     }

@@ -10,9 +10,13 @@ module channel_model #(
     parameter real CF_A = 50e-15,
     parameter real CF_B = 130e-15,
     parameter real A0 = 1e6,
+    parameter real GM = 1e30,         // OTA transconductance
+    parameter real FU_A = 1e30,       // OTA unity-gain frequency as the integrator loads it, range A
+    parameter real FU_B = 1e30,       // range B
     parameter real CIN = 10e-12,
     parameter real IDARK = 0.0,       // at IN, with the sensor current while the input is on
-    parameter real ILEAK = 0.0,       // into SUM
+    parameter real ILEAK = 0.0,       // into SUM from the switches, in every phase
+    parameter real IDUMP = 0.0,       // into SUM from the sink while it is steered to the dump
     parameter real QKICK = 0.0,       // onto SUM at reset release
     parameter real QINPUT_OFF = 0.0,  // onto SUM at input-off
     parameter real QSTEER = 0.0,      // onto SUM as the sink is steered to it
@@ -35,11 +39,13 @@ module channel_model #(
 );
 
     localparam real NS = 1e-9;
+    localparam real PI = 3.14159265358979;
 
     real vout = VREF + VOS_OTA;
     real slope = 0.0;
     real t_last = 0.0;
-    real cf, vsum, isink;
+    real cf, fu, vsum, isink;
+    real vsum_release = VREF + VOS_OTA;
     logic reset_last = 1'b1;
     logic input_last = 1'b1;
     logic steer_last = 1'b0;
@@ -121,18 +127,31 @@ module channel_model #(
         real now;
         now = $realtime * NS;
         cf = range_b ? CF_B : CF_A;
+        fu = range_b ? FU_B : FU_A;
 
         // OUT up to now
         if (!reset) vout = clamp(vout + slope * (now - t_last));
         t_last = now;
 
-        // reset, and the charge steps at release, input-off and steering
-        if (reset)
+        // reset and the release kick
+        // While reset is closed the OTA sinks the input current through it, which lifts SUM by Iin/gm.
+        if (reset) begin
             vout = VREF + VOS_OTA;
-        else if (reset_last)
+        end else if (reset_last) begin
             vout = clamp(vout - QKICK / cf);
-        if (!reset && input_last && !input_on)
-            vout = clamp(vout + (CIN * (VREF + VOS_OTA - vout) / A0 - QINPUT_OFF) / cf);
+            vsum_release = VREF + VOS_OTA + (input_on ? iin + IDARK : 0.0) / GM;
+        end
+
+        // input-off
+        // The sensor keeps CIN times the rise of SUM from reset release to input-off, which never reached Cf. SUM
+        // moves by the OTA's finite gain and by its lag behind the ramp of the phase just ended, and while OUT
+        // falls that lag holds SUM above vref.
+        if (!reset && input_last && !input_on) begin
+            vsum = VREF + VOS_OTA - (vout - VREF - VOS_OTA) / A0 - slope / (2.0 * PI * fu);
+            vout = clamp(vout + (CIN * (vsum - vsum_release) - QINPUT_OFF) / cf);
+        end
+
+        // steering
         if (!reset && !steer_last && steer)
             vout = clamp(vout - QSTEER / cf);
         reset_last = reset;
@@ -142,7 +161,9 @@ module channel_model #(
         // currents of this phase
         vsum = VREF + VOS_OTA - (vout - VREF - VOS_OTA) / A0;
         isink = iref - ILOST + (vsum - VREF) / ROUT;
-        slope = reset ? 0.0 : -((input_on ? iin + IDARK : 0.0) + ILEAK - (steer ? isink : 0.0)) / cf;
+        // The sink's own leakage at SUM while steered there is already in ILOST, so IDUMP is taken only while it
+        // is steered to the dump.
+        slope = reset ? 0.0 : -((input_on ? iin + IDARK : 0.0) + ILEAK + (steer ? -isink : IDUMP)) / cf;
 
         schedule();
     endtask

@@ -6,15 +6,27 @@ module model_edges_tb;
     parameter real TD = 100e-9;
     parameter real DARK = 0.0;
 
-    logic reset = 1'b1, input_on = 1'b0, steer = 1'b0, range_b = 1'b0;
+    // one of these at a time moves an edge by a known time
+    parameter real A0 = 1e30;
+    parameter real FU = 1e30;
+    parameter real GM = 1e30;
+    parameter real QINPUT_OFF = 0.0;
+    parameter real ILOST = 0.0;
+    parameter real ILEAK = 0.0;
+    parameter real IDUMP = 0.0;
+
+    logic reset = 1'b1, input_on = 1'b1, steer = 1'b0, range_b = 1'b0;
     logic comp;
-    real iin = 0.0, iref = 2e-9;
+    real iin = 1e-9 - DARK, iref = 2e-9;
     realtime edge_time[8];
     logic edge_value[8];
     integer edges = 0;
 
-    // The release kick of -5 fC lifts OUT from 1.8 V to 1.9 V, 40 mV over the threshold.
-    channel_model #(.QKICK(-5e-15), .IDARK(DARK), .TD_A(TD), .TD_B(TD)) analog (
+    // The release kick of -6 fC lifts OUT from 1.8 V to 1.92 V, 60 mV over the threshold.
+    channel_model #(
+        .QKICK(-6e-15), .IDARK(DARK), .TD_A(TD), .TD_B(TD), .A0(A0), .FU_A(FU), .GM(GM),
+        .QINPUT_OFF(QINPUT_OFF), .ILOST(ILOST), .ILEAK(ILEAK), .IDUMP(IDUMP)
+    ) analog (
         .iin, .iref, .reset, .input_on, .steer, .range_b, .comp
     );
 
@@ -27,20 +39,17 @@ module model_edges_tb;
     end
 
     initial begin
-        // release at 1 us: up at once
+        // The input's 1 nA, with the dark current, flows through reset from the start.
+
+        // release at 1 us: up at once, then down 20 mV/us, through the threshold at 4 us and to 1.82 V at 6 us
         #1000 reset = 1'b0;
 
-        // 1 nA in from 1.5 us, with the dark current: down 20 mV/us, through the threshold at 3.5 us and to
-        // 1.8 V at 6.5 us
-        #500 iin = 1e-9 - DARK;
-        input_on = 1'b1;
-
-        // 2 nA steered out from 6.5 us: up 40 mV/us, through the threshold at 8 us
+        // input off and 2 nA steered out from 6 us: up 40 mV/us, through the threshold at 7 us
         #5000 input_on = 1'b0;
         steer = 1'b1;
 
         // reset at 9 us: down at once
-        #2500 reset = 1'b1;
+        #3000 reset = 1'b1;
         steer = 1'b0;
         #1000;
 
