@@ -285,8 +285,8 @@ dark zero that opens the input at its reset release (logic_bench).
 The model bench sweeps range A at 16 points per LSB on the N0 of its zero cycle and
 places each code edge midway between the points around it. Against the line through
 the first and last edge, the INL is within 0.04 LSB at every corner and the DNL within
-0.07 LSB, which is the sweep's own resolution. The only terms of the model that bend
-the curve, the sink's output resistance and the OTA's finite gain, move it by far less.
+0.07 LSB, which is the sweep's own resolution. The only term of the model that bends
+the curve within full scale, the sink's output resistance, moves it by far less.
 At 10, 100 and 190 pA the transistors give 13, 128 and 243, as the model does. Both plots were drawn by `make plots` at commit a0930f3 (tt).
 
 ## Integrator loop gain
@@ -318,23 +318,74 @@ phase and the comparator edge is scheduled at the computed crossing plus its del
 
 | term | equation | parameter from |
 |---|---|---|
-| integrator | dVout/dt = -(Iin s_in + Ileak - Isink s_steer) / Cf, within 0.6 to 2.0 V | cap_bank bench (Cf), switches_off and sink_dc (Ileak) |
+| integrator | dVout/dt = -(Iin s_in + Ileak + Idump (1 - s_steer) - Isink s_steer) / Cf, within 0.6 to 2.0 V | cap_bank bench (Cf), switches_off (Ileak), sink_dc (Idump) |
 | reset | Vout = Vref + Vos_ota while closed, then -Qkick / Cf at release | switches bench |
-| input-off | +(Cin (Vref + Vos_ota - Vout) / A0 - Qinput_off) / Cf | loop bench (A0), switches bench |
+| SUM | Vsum = Vref + Vos_ota + (Iin + Idark) / gm in reset with the input on, Vref + Vos_ota - (Vout - Vref - Vos_ota) / A0 - (dVout/dt) / (2 pi fu) after release | loop bench (A0 and gm open loop, fu in the integrate copy with 10 pF at the input, each range) |
+| input-off | +(Cin (Vsum at input-off - Vsum at release) - Qinput_off) / Cf | loop bench, switches bench |
 | steering | -Qsteer / Cf as the sink turns to SUM | sink bench |
 | sink | Isink = Iref - Ilost + (Vsum - Vref) / Rout | sink_dc bench, operating point and .tf |
 | comparator | trips at Vth + Vos_comp, td later | comparator bench at each range's ramp |
 | dark current | Idark flows with Iin while the input is on | a parameter, 0 in the model bench; the logic bench's dark run sets 0.5 LSB of range B |
 
+Idump is the sink's leakage into SUM while it is steered to the dump. Steered to SUM,
+its leakage there is part of Ilost, so the model counts it in that phase only. The
+input-off term is the charge the 10 pF sensor keeps when the input opens. In reset the
+OTA sinks the input current through the closed switch, which lifts SUM by Iin/gm. After
+release SUM lags OUT's ramp by (dVout/dt)/(2 pi fu), where fu is the OTA's unity-gain
+frequency as the integrator loads it (178 MHz in range A and 96 MHz in range B at tt),
+not the loop's crossover. At 100 pA in range A the lag is worth 0.09 count and the
+reset lift 0.04 count, the other way.
+
 The model bench (`python3 -m measure.model_bench`, a command bench of the channel's
 configuration) runs these block decks at its own corner on the same extracted netlists
-as the channel, one transistor zero cycle and 100 pA conversion beside them, and the
-model with the parameters it read. At every corner the model's code and N0 equal the
-transistors' (128 and 21, 22, 20 at tt, ss_cold and ff_hot). The steering charge cancels
-in the code, like the kick. A first model without it, and with the kick taken from ideal
-reset edges, read N0 2 to 5 counts low while its codes agreed. The output swing of 0.6
-to 2.0 V is the OTA's design figure at ss_cold, not a measured one, and binds only above
-full scale.
+as the channel, a transistor zero cycle and conversion in each range beside them (100 pA
+in range A, 9.5 pA in range B after a range B zero cycle), and the model with the
+parameters it read. Codes at 100 pA in range A agree even for a model left at its
+defaults, so the bench also compares the fractional counts before the counters round
+them: the comparator edge less the steering edge in counts, less the zero cycle's, less
+the ideal count, which on transistors is the conversion decks' frac_err. The rows
+model_fraction_agreement and model_fraction_agreement_b bound the difference within 0.1
+count, and model_agreement_b the range B codes within one. The transistor fraction moves
+with the simulator's time step by a few hundredths of a count in range A and up to about
+0.05 count in range B, so these two decks take 20 ns and 0.5 us steps, five and ten
+times finer than the range benches.
+
+The model bench run on its own at each corner (`signoff sim signoff/jujrad.toml model
+--corner ...` at commit b020ee1, with the sink of commit c237cd5) gave these figures.
+Fractions are in counts. The CPU time is that of the whole bench, whose two transistor
+conversions run beside the block decks.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model_frac_100 | -0.081 | -0.080 | -0.098 |
+| transistor_frac_100 | -0.061 | -0.053 | -0.065 |
+| frac_diff_a (within 0.1) | -0.020 | -0.027 | -0.033 |
+| model_code_9p5, transistor_code_9p5 | 243, 243 | 243, 243 | 243, 243 |
+| model_frac_9p5 | -0.115 | -0.093 | -0.352 |
+| transistor_frac_9p5 | -0.176 | -0.143 | -0.285 |
+| frac_diff_b (within 0.1) | +0.061 | +0.050 | -0.068 |
+| fu_a_mhz, fu_b_mhz | 178, 96 | 177, 94 | 181, 99 |
+| ilost_fa | -3.5 | -2.7 | -12.7 |
+| CPU minutes | 21 | 28 | 19 |
+
+The ff_hot fraction in range B is mostly the sink's lost current, 12.7 fA, which the
+model carries as measured at 200 pA. In range A the model's code and N0 equal the
+transistors' at every corner (128, and N0 of 21, 22 and 20). In range B N0 agreed at
+ss_cold and ff_hot, and at tt the model's was one count higher (20 against 19), which
+did not move the code.
+
+The steering charge cancels in the code, like the kick. A first model without it, and
+with the kick taken from ideal reset edges, read N0 2 to 5 counts low while its codes
+agreed. The output swing of 0.6 to 2.0 V is the OTA's design figure at ss_cold, not a
+measured one, and binds only above full scale.
+
+The model's INL holds only two terms that are not linear in the input: the sink's
+output resistance, through which the sink current follows SUM as OUT moves it over A0,
+and the output swing limits. Every other term is an offset (leakage, charge steps,
+offsets and delays) or scales with the input current (lost current, finite gain, lag
+and the reset lift), so the model's transfer curve is otherwise linear by construction,
+and its inl_lsb reads the sweep's resolution. It does not follow the OTA's gain as it
+changes with OUT, about 119 dB at 1.8 V and 123 dB at 1.0 V at tt.
 
 ## Sequencer and flow
 
@@ -431,3 +482,5 @@ from build/gds by `make plots` at commit a0930f3.
   breakdown. The path check is a DC check of the paths, not an ESD qualification.
 - The sequencer's supply current is an estimate from the flow's power report.
 - The model's output swing is the OTA's design figure, not a measured one.
+- The transistor fractions that the model is judged against move with the simulator's
+  time step by up to about 0.05 count in range B, half of the model rows' 0.1 count.

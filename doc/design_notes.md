@@ -326,6 +326,38 @@ amplifier and level draw 9.8 uA, 6.9 uA from VDDA and 2.9 uA from vref.
 - **The loop bench failed inside the model bench** with undefined parameters, because it
   takes cin and range_b from the rows' `at` lists. The model bench sets both to 0, which
   leaves its open-loop copy, the only one it reads, unchanged.
+- **The model agreement row could not fail.** At 100 pA in range A the ideal code is a
+  whole number and every gain-side term is far below a count, so a model with every
+  parameter at its default also read 128. The model bench now compares the fractional
+  counts before the counters round them, in range A and at 9.5 pA in range B, where the
+  lost and leaking currents weigh twenty times more, within 0.1 count each.
+- **The sink's dump leakage was counted twice.** The model added i_sum_dump_fa, the
+  sink's current into SUM while steered to the dump, in every phase, while sink_dc's
+  i_lost_fa already holds its current there while steered to SUM. The model now adds it
+  only while the sink is steered to the dump, which moved the range B fraction by about
+  0.01 count at tt.
+- **The loop bench's ugf_hz is not the OTA's unity-gain frequency.** It is the crossover
+  of the integrate loop, 0.91 MHz with 10 pF at the input and 6.2 MHz without, which is
+  fu times the feedback factor. Reading 1/A from the voltage-injection copy gave 3 GHz,
+  because the injection source sits between the OTA and its load. The loop bench has a
+  closed integrate copy driven by an AC current into IN, and fu_hz comes from 1/A at
+  10 kHz, which is flat from 10 Hz to 1 MHz: 178 MHz in range A and 96 MHz in range B
+  at tt.
+- **The lag alone made the model's fraction 0.07 count too low** in range A at tt
+  (-0.123 against about -0.055). In reset the OTA sinks the sensor current through the
+  closed T-switch, and the 0.86 uV that this takes at its input (100 pA over 116 uS)
+  holds SUM above vref already, as both the transient and a DC run showed. The sensor
+  keeps only the rise of SUM from there to input-off. The model takes gm from the loop
+  bench and SUM's level at release, which gave -0.080 against -0.059.
+- **The transistor fraction moved with the time step.** At tt range B read -0.19 at
+  5 us steps and -0.08 to -0.17 at 2, 1, 0.5 and 0.25 us (-0.08 and -0.11 with
+  method=trap), and range A read -0.087 at 100 ns and -0.044 to -0.064 at 50, 20 and
+  10 ns. vntol 1e-9 did not settle it. In range B the de-integration slope itself moved
+  by 0.04 % between 5 and 1 us steps, and the sink on its own bench passes 3.1 fA more
+  than its reference at 5 us steps and 0.8 to 1.0 fA at 0.5 us and below, whatever the
+  abstol down to 1e-16. The model bench's decks take 20 ns and 0.5 us steps. The spread that remains,
+  about 0.05 count either way in range B, is the simulator's, and it takes half of the
+  0.1-count rows.
 
 ## Logic and flow
 
