@@ -1,7 +1,6 @@
 jujrad sink: each device's share of the charge drawn out of SUM, from .noise
 * The sink alone with 20 pF on the pin, steered to a held SUM whose current is read.
 * The device names are the schematic's, so this bench runs on the schematic only.
-* The segments of XR1 and XR2 are summed into one share each by measure/noise.py.
 
 .param cpin=20p
 .param n0=20
@@ -52,35 +51,7 @@ wrdata device_xp3.txt onoise_n.xsink.xp3.nsg13_hv_pmos
 wrdata device_xp4.txt onoise_n.xsink.xp4.nsg13_hv_pmos
 wrdata device_xp5.txt onoise_n.xsink.xp5.nsg13_hv_pmos
 wrdata device_xp6.txt onoise_n.xsink.xp6.nsg13_hv_pmos
-wrdata device_xr1a.txt onoise_n.xsink.xr1a.nr1
-wrdata device_xr1b.txt onoise_n.xsink.xr1b.nr1
-wrdata device_xr1c.txt onoise_n.xsink.xr1c.nr1
-wrdata device_xr1d.txt onoise_n.xsink.xr1d.nr1
-wrdata device_xr2a.txt onoise_n.xsink.xr2a.nr1
-wrdata device_xr2b.txt onoise_n.xsink.xr2b.nr1
-wrdata device_xr2c.txt onoise_n.xsink.xr2c.nr1
-wrdata device_xr2d.txt onoise_n.xsink.xr2d.nr1
-wrdata device_xr2e.txt onoise_n.xsink.xr2e.nr1
-wrdata device_xr2f.txt onoise_n.xsink.xr2f.nr1
-wrdata device_xr2g.txt onoise_n.xsink.xr2g.nr1
-wrdata device_xr2h.txt onoise_n.xsink.xr2h.nr1
-wrdata device_xr2i.txt onoise_n.xsink.xr2i.nr1
-wrdata device_xr2j.txt onoise_n.xsink.xr2j.nr1
-wrdata device_xr2k.txt onoise_n.xsink.xr2k.nr1
-wrdata device_xr2l.txt onoise_n.xsink.xr2l.nr1
-wrdata device_xr2m.txt onoise_n.xsink.xr2m.nr1
-wrdata device_xr2n.txt onoise_n.xsink.xr2n.nr1
-wrdata device_xr2o.txt onoise_n.xsink.xr2o.nr1
-wrdata device_xr2p.txt onoise_n.xsink.xr2p.nr1
-wrdata device_xr2q.txt onoise_n.xsink.xr2q.nr1
-wrdata device_xr2r.txt onoise_n.xsink.xr2r.nr1
-wrdata device_xr2s.txt onoise_n.xsink.xr2s.nr1
-wrdata device_xr2t.txt onoise_n.xsink.xr2t.nr1
-wrdata device_xr2u.txt onoise_n.xsink.xr2u.nr1
-wrdata device_xr2v.txt onoise_n.xsink.xr2v.nr1
-wrdata device_xr2w.txt onoise_n.xsink.xr2w.nr1
-wrdata device_xr2x.txt onoise_n.xsink.xr2x.nr1
-wrdata device_xr2y.txt onoise_n.xsink.xr2y.nr1
-wrdata device_xr2z.txt onoise_n.xsink.xr2z.nr1
+wrdata device_xr1.txt onoise_n.xsink.xr1.nr1
+wrdata device_xr2.txt onoise_n.xsink.xr2.nr1
 .endc
 .end

@@ -7,7 +7,9 @@
 * Within the loop bandwidth the pin follows the amplifier's input noise, and every
 * movement of the pin is charge drawn through SUM. The pair and the level device are
 * therefore large and in weak inversion, the mirror is long and in strong inversion,
-* and a resistor rather than the devices' output resistance sets the gain.
+* and a resistor rather than the devices' output resistance sets the gain. With 20 pF
+* on the pin, XN4, XP3, XP4 and the cascode XN3's own noise make about a fifth each of
+* the charge noise in range A, the mirror 7 % and XR1 3 % (make noise-devices).
 .subckt sink sum dump iref sense steer steerb ibias vdda vssa
 
 * steering pair
@@ -21,11 +23,7 @@ XC1 iref vssa cap_cmim w=36.5u l=36.5u                 ; 2 pF, sets the loop's f
 * pin level
 * The dump node sits at vref, so the level's current comes from the reference and
 * not from VDDA, whose ripple would otherwise reach the pin.
-* XR1, 133 um in all, is drawn as four equal segments in series.
-XR1a dump level_r1 vssa rhigh w=0.5u l=33.25u               ; 3 uA
-XR1b level_r1 level_r2 vssa rhigh w=0.5u l=33.25u
-XR1c level_r2 level_r3 vssa rhigh w=0.5u l=33.25u
-XR1d level_r3 vlevel vssa rhigh w=0.5u l=33.25u
+XR1 dump vlevel vssa rhigh w=0.5u l=33.25u b=3                 ; 3 uA, four segments
 XN4 vlevel vlevel vssa vssa sg13_hv_nmos w=160u l=8u ng=8   ; weak inversion, 1280 um2 for flicker
 
 * regulating amplifier, PMOS pair
@@ -34,33 +32,7 @@ XP3 mirror vlevel tail vdda sg13_hv_pmos w=320u l=2u ng=16      ; weak inversion
 XP4 vcas sense tail vdda sg13_hv_pmos w=320u l=2u ng=16
 XN5 mirror mirror vssa vssa sg13_hv_nmos w=8u l=40u             ; gm a fifth of the pair's
 XN6 vcas mirror vssa vssa sg13_hv_nmos w=8u l=40u
-* XR2, 1000 um in all, is drawn as 26 equal segments in series.
-XR2a vcas gain_r1 vssa rhigh w=0.5u l=38.46u                    ; about 38 dB, loop margin at 200 pA
-XR2b gain_r1 gain_r2 vssa rhigh w=0.5u l=38.46u
-XR2c gain_r2 gain_r3 vssa rhigh w=0.5u l=38.46u
-XR2d gain_r3 gain_r4 vssa rhigh w=0.5u l=38.46u
-XR2e gain_r4 gain_r5 vssa rhigh w=0.5u l=38.46u
-XR2f gain_r5 gain_r6 vssa rhigh w=0.5u l=38.46u
-XR2g gain_r6 gain_r7 vssa rhigh w=0.5u l=38.46u
-XR2h gain_r7 gain_r8 vssa rhigh w=0.5u l=38.46u
-XR2i gain_r8 gain_r9 vssa rhigh w=0.5u l=38.46u
-XR2j gain_r9 gain_r10 vssa rhigh w=0.5u l=38.46u
-XR2k gain_r10 gain_r11 vssa rhigh w=0.5u l=38.46u
-XR2l gain_r11 gain_r12 vssa rhigh w=0.5u l=38.46u
-XR2m gain_r12 gain_r13 vssa rhigh w=0.5u l=38.46u
-XR2n gain_r13 gain_r14 vssa rhigh w=0.5u l=38.46u
-XR2o gain_r14 gain_r15 vssa rhigh w=0.5u l=38.46u
-XR2p gain_r15 gain_r16 vssa rhigh w=0.5u l=38.46u
-XR2q gain_r16 gain_r17 vssa rhigh w=0.5u l=38.46u
-XR2r gain_r17 gain_r18 vssa rhigh w=0.5u l=38.46u
-XR2s gain_r18 gain_r19 vssa rhigh w=0.5u l=38.46u
-XR2t gain_r19 gain_r20 vssa rhigh w=0.5u l=38.46u
-XR2u gain_r20 gain_r21 vssa rhigh w=0.5u l=38.46u
-XR2v gain_r21 gain_r22 vssa rhigh w=0.5u l=38.46u
-XR2w gain_r22 gain_r23 vssa rhigh w=0.5u l=38.46u
-XR2x gain_r23 gain_r24 vssa rhigh w=0.5u l=38.46u
-XR2y gain_r24 gain_r25 vssa rhigh w=0.5u l=38.46u
-XR2z gain_r25 mirror vssa rhigh w=0.5u l=38.46u
+XR2 vcas mirror vssa rhigh w=0.5u l=38.46u b=25                ; about 38 dB, loop margin at 200 pA
 
 * gate clamp
 * A replica of the cascode, diode connected from the gate to a level of its own,

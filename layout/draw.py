@@ -102,22 +102,21 @@ class Block:
         self.pcell(name, {"w": um(w), "l": um(l), "ng": ng}, x, y)
         return Mos(x, y, w, l, ng)
 
-    def resistor_chain(self, kind, w, length, count, x, y, pitch):
-        """Equal upright segments side by side, joined head to head in Metal1 into one series
-        chain that starts at the top of the first; returns the Metal1 boxes of its two ends."""
-        tops, bottoms = [], []
-        for i in range(count):
-            left = x + i * pitch
-            cell = self.pcell(kind, {"w": um(w), "l": um(length)}, left, y)
-            heads = sorted((shape.dbbox().moved(pya.DVector(left, y))
-                            for shape in cell.shapes(self.layer("Metal1")).each()), key=lambda box: box.bottom)
-            bottoms.append(heads[0])
-            tops.append(heads[-1])
+    def serpentine(self, kind, w, length, bends, x, y):
+        """One resistor PCell of bends + 1 upright segments, flipped so that both heads face up
+        with their bottom at y + length; returns the Metal1 boxes of its left and right heads.
 
-        for i in range(count - 1):
-            heads = bottoms if i % 2 == 0 else tops
-            self.rect("Metal1", heads[i].left, heads[i].bottom, heads[i + 1].right, heads[i + 1].top)
-        return tops[0], tops[-1] if count % 2 == 0 else bottoms[-1]
+        An odd number of bends puts both heads on one side. One device rather than a chain of
+        segments keeps the operating point solvable: with thirty rhigh instances in the
+        channel, gmin and source stepping failed at ss_cold in range B."""
+        params = {"w": um(w), "l": um(length), "b": str(bends)}
+        cell = self.pcell(kind, params, x, y + length, mirror=True)
+        flip = pya.DCplxTrans(1.0, 0, True, x, y + length)
+        heads = sorted((flip * shape.dbbox() for shape in cell.shapes(self.layer("Metal1")).each()),
+                       key=lambda box: box.left)
+        if len(heads) != 2:
+            raise RuntimeError(f"{kind} with {bends} bends has {len(heads)} Metal1 heads, not 2")
+        return heads[0], heads[1]
 
     def gate_contact(self, mos, k, side):
         """Poly pad with one contact beyond the gate end; side +1 above, -1 below."""

@@ -24,8 +24,7 @@ Y_TAIL = Y_PAIR + 1.5
 Y_PAIR_MIRROR = Y_PAIR + 5.5
 Y_PAIR_VCAS = Y_PAIR + 9.5
 
-# Resistor segments abut at this pitch, so that their implants and blocks merge.
-SEGMENT_PITCH = 0.86
+# each resistor one serpentine of upright segments, heads at the top
 RES_Y = 0.6
 XR1_X, XR1_SEGMENTS, XR1_LENGTH = 39.0, 4, 33.25
 XR2_X, XR2_SEGMENTS, XR2_LENGTH = 43.2, 26, 38.46
@@ -77,10 +76,10 @@ def draw(block):
 
     # XR1 from dump to vlevel and XR2 from vcas to mirror, tops level
     top = RES_Y + XR2_LENGTH
-    vlevel_head, dump_head = block.resistor_chain("rhigh", 0.5, XR1_LENGTH, XR1_SEGMENTS,
-                                                  XR1_X, top - XR1_LENGTH, SEGMENT_PITCH)
-    mirror_head, vcas_head = block.resistor_chain("rhigh", 0.5, XR2_LENGTH, XR2_SEGMENTS,
-                                                  XR2_X, RES_Y, SEGMENT_PITCH)
+    vlevel_head, dump_head = block.serpentine("rhigh", 0.5, XR1_LENGTH, XR1_SEGMENTS - 1,
+                                              XR1_X, top - XR1_LENGTH)
+    mirror_head, vcas_head = block.serpentine("rhigh", 0.5, XR2_LENGTH, XR2_SEGMENTS - 1,
+                                              XR2_X, RES_Y)
 
     # well, implants and oxide
     block.rect("NWell", -0.8, Y_WELL, 89.5, Y_WELL_TOP)

@@ -150,11 +150,19 @@ noise by that ratio squared.
   draws the level's 3 uA from the dump node at vref, so VDDA ripple does not reach the
   pin (a resistor from VDDA would pass 1.2 % of it).
 
+- **Thirty resistor segments broke the channel's operating point.** Drawn as 4 and 26
+  separate rhigh segments in series, XR1 and XR2 made gmin and source stepping fail in
+  range B at ss_cold, and ngspice fell back to a transient operating point (range_b and
+  the model bench's range B conversion). With ideal resistors, or with either resistor
+  as one device, it converged, and with XR2 in four segments it failed again. Each
+  resistor is now one serpentine of the kit's PCell with its bends parameter (3 and 25
+  bends), which the match extracts as one device.
+
 With 20 pF on the pin the sink's share is 0.49 LSB rms in range A and 0.18 LSB in
 range B at tt on the schematic (noise bench). By device (`make noise-devices`,
-schematic, tt, charge over both windows) range A is XN4 26 %, the cascode XN3 22 %
+schematic, tt, charge over both windows) range A is XN4 26 %, the cascode XN3 21 %
 (its own noise above the loop bandwidth), XP4 21 %, XP3 20 %, the mirror 7 % and XR1
-3 %; range B is XN3 32 %, XP3 and XP4 21 % each, XN4 17 % and the mirror 5 %. The
+3 %; range B is XN3 32 %, XP3 and XP4 21 % each, XN4 18 % and the mirror 5 %. The
 amplifier and level draw 9.8 uA, 6.9 uA from VDDA and 2.9 uA from vref.
 
 ## Mismatch
