@@ -183,9 +183,13 @@ stands in ``signoff/pending``.
        charge for the pin capacitance comes from SUM.
      - costs margin in silicon
      - Large level and mirror devices, 40 dB of gain.
-     - Bench ``noise`` with 20 pF on the pin. The estimate is 36 to 39 uV rms
-       on the pin, 1.6 to 1.7 fC a code, far above the review's 0.1 fC; it is
-       listed in ``signoff/pending``.
+     - Bench ``noise`` with 20 pF on the pin, each window weighted as a charge
+       difference (``measure/noise.py``, tested in ``tests/test_noise.py``).
+       The sink was rebuilt for flicker noise; project rows ``sink_noise``
+       (range A, 1 LSB), ``conversion_noise_a`` (2.5 LSB) and
+       ``conversion_noise_b`` (1.2 LSB) gate at every corner, and
+       ``make noise-devices`` gives each device's share. Figures under Results
+       in the datasheet.
    * - S1
      - The input opened and the sink steered on the same clock edge. Steering
        charge reaching the 10 pF input before it opens is lost and has no
@@ -211,8 +215,10 @@ stands in ``signoff/pending``.
      - breaks the range-change and start-up rows
      - An amplifier built for flicker noise is preferred to a held gate; a held
        gate must keep its pin step under 0.14 mV at 20 pF.
-     - Not built yet: the sink is still the first regulated one. It stands in
-       ``signoff/pending`` with the noise aim (R18).
+     - The amplifier was built (no hold). Project rows ``range_change_b_to_a``,
+       ``range_change_a_to_b`` (1 and 20 pF) and ``sink_startup`` at every
+       corner; ``make range-change-100p`` ran both range changes with 100 pF on
+       the pin at the three corners (figures in the datasheet).
    * - R20
      - With the core drawn, ing and ingb step 2.8 V beside SUM at input-off, and
        the reset nets step beside IN, whose charge reaches SUM only in a
@@ -226,10 +232,13 @@ stands in ``signoff/pending``.
        100 pA in range A, so a fractional agreement within 0.1 count fails by
        construction.
      - a project row fails
-     - The model's input-off term takes the lag from the loop bench's
-       unity-gain frequency.
-     - Not built yet: the fractional agreement row stands in
-       ``signoff/pending``.
+     - The model's input-off term takes the lag from the OTA's unity-gain
+       frequency as the integrator loads it (a closed copy in the loop bench),
+       and also the lift of SUM by the input current in reset.
+     - Project rows ``model_fraction_agreement`` (100 pA, range A) and
+       ``model_agreement_b``, ``model_fraction_agreement_b`` (9.5 pA, range B),
+       every corner; ``tests/test_model_bench.py`` and
+       ``tests/model_edges_tb.sv``.
    * - R22
      - A dark zero samples the 10 pF input like a conversion, so its N0 freezes
        about 2.1 LSB rms (range A) or 0.9 LSB rms (range B) into every code that

@@ -105,12 +105,21 @@ as a wait counted at 20 kHz only lasts longer.
 
 The bench reference is drawn straight out of the iref pin through a cascode, and a
 steering pair passes it either to SUM or to the dump node at vref, so no mirror
-ratio enters the gain. The cascode is regulated: an amplifier of about 40 dB holds
-the pin at an internal level of about 0.62 V, so the pin moves under 1 mV between
-the ranges and only the cascode gate moves. The loop keeps at least 67 degrees of
-phase margin (extracted, every corner) with 0 to 20 pF on the pin besides the
-sink's own 2 pF, and a range change with 20 pF on the pin settles within the wait.
-20 pF is the largest pin capacitance shown by the range-change runs.
+ratio enters the gain. The cascode is regulated: an amplifier of about 38 dB holds
+the pin at an internal level of 0.52 to 0.63 V over the corners, so the pin moves
+about 1 to 2 mV between the ranges and only the cascode gate moves. The loop keeps
+about 90 degrees of phase margin (extracted, every corner) with 0 to 20 pF on the pin
+besides the sink's own 2 pF, and a range change with 20 or 100 pF on the pin settles
+within the wait. 100 pF is the largest pin capacitance shown by the range-change runs.
+
+Within the loop bandwidth the pin follows the amplifier's input noise, and every
+movement of the pin is charge drawn through SUM. The amplifier is therefore built for
+low noise. Its PMOS pair (two 320 by 2 um devices in 16 fingers, interdigitated) runs
+at 3 uA a side in weak inversion, the level device XN4 (160 by 8 um) takes 3 uA from
+vref through a poly resistor, and the NMOS mirror is 8 by 40 um in strong inversion,
+so its transconductance is a fifth of the pair's. A 2.9 Mohm poly resistor across the
+amplifier's outputs sets the gain, because the long devices alone gave 65 dB and a
+loop five times faster. The sink draws 6.9 uA from VDDA and 2.9 uA from vref.
 
 At power-up a replica of the cascode clamps the gate's upper swing, so a pin that
 starts low does not overshoot. A pin that starts high, up to VDDA, is pulled down
@@ -125,9 +134,9 @@ range B.
 | pin | kind | level | use |
 |---|---|---|---|
 | in | analog | near vref | sensor, return at vref; through input_esd, under 5 fA at ff_hot |
-| vref | analog | 1.8 V | integrator reference, dump node and input_esd's guard |
+| vref | analog | 1.8 V | integrator reference, dump node, input_esd's guard and the sink's level (2.9 uA) |
 | vth | analog | vref + 60 mV | comparator threshold, sets the pedestal of about 16 counts |
-| iref | analog | about 0.62 V, held by the sink | bench reference sink, 200 pA or 10 pA, up to 20 pF shown |
+| iref | analog | 0.52 to 0.63 V, held by the sink | bench reference sink, 200 pA or 10 pA, up to 100 pF shown |
 | ibias | analog | vdda less one PMOS Vgs | 1 uA drawn from the pin |
 | vgoff | analog | 2.8 V | off level of the PMOS gates on SUM |
 | vdda, vssa | supply | 3.0 to 3.6 V | sg13_hv MOS |
@@ -181,7 +190,7 @@ the CI run of the results below (the model bench at tt), the drawn blocks extrac
 The comparator's current and the level shifter figures are from `signoff sim
 signoff/jujrad.toml BENCH --corner tt` of the comparator and level_shift benches on
 2026-12-23 (schematic; these blocks did not change since). The OTA's 20 uA and the
-sink's 0.58 uA were read from scratch operating-point decks that are not in the project.
+sink's currents were read from scratch operating-point decks that are not in the project.
 
 | block | content | figure at tt |
 |---|---|---|
@@ -189,7 +198,7 @@ sink's 0.58 uA were read from scratch operating-point decks that are not in the 
 | ota | NMOS-input folded cascode, both cascodes gain-boosted, 1 pF across the inputs | 20 uA, A0 119.7 dB (119.2 to 119.8 over the corners) |
 | cap_bank | cap_cmim 50 fF SUM to OUT, 80 fF SUM to x | 50.8 fF and 131 fF (45.9 and 119 fF at ff_hot, cap bcs) |
 | switches | reset T-switch with mid node at vref, PMOS input switch with dummy, range switches | input-off charge behind input_esd -0.0013 fC, reset kick 0.55 fC, 0.76 fA off at SUM at ff_hot |
-| sink | steering NMOS pair, regulated cascode with gate clamp and pull-down, 2 pF on the pin | error -0.083 to -0.043 % over 20 samples with ideal steering edges (signoff/sink.toml), 1.7 fA lost, 4.1e14 ohm at the sum port, 0.58 uA |
+| sink | steering NMOS pair, cascode regulated by a low-noise amplifier with gate clamp and pull-down, 2 pF on the pin | 6.9 uA from VDDA and 2.9 uA from vref (operating point, schematic); lost current and Rout under Results |
 | comparator | NMOS pair, PMOS second stage, output inverter | 2.6 uA, 305 ns from the crossing to the logic input at 4 mV/us, 0.05 mV systematic offset |
 | level_up | cross-coupled HV latch with output inverters | 0.7 ns rise, 1.3 ns fall, 0.06 ns skew |
 | level_down | two HV inverters on vddd | 0.3 ns |
@@ -413,28 +422,61 @@ asynchronous to their first flop, which their synchronisers make true.
 
 ## Supply
 
-The supply_current row, 23.2 uA at tt, is the current from VDDA and VDDD over a range A
+The supply_current row, 28.6 uA at tt (the .ci/run of commit e7bd6f0), is the current from VDDA and VDDD over a range A
 conversion on transistors, with the bench reference excluded. The sequencer runs inside
 ngspice through d_cosim and draws nothing there. OpenROAD's power report of the routed
 sequencer at a 1 MHz clock, with the typical Liberty and the tool's default switching
 activity, estimates 8.6 uA from VDDD at 1.2 V (the flow bench's sequencer_ua). With that
-estimate the channel draws about 32 uA.
+estimate the channel draws about 37 uA. The sink's level takes a further 2.9 uA from
+the vref pin, which the row does not count.
 
 ## Noise estimate
 
-Transient runs are noiseless, so the noise of a code is an estimate from .noise (bench
-noise, in the CI run above). The 10 pF input is sampled at reset release and at
-input-off, which gives 0.39 to 0.47 fC rms with the OTA's share, about 2.1 LSB rms in
-range A and 0.9 LSB in range B. The kT/C floor alone is 0.29 fC. With 20 pF on the iref
-pin the pin follows the sink amplifier's noise within the loop bandwidth, and the
-charge for that capacitance comes from SUM: 1.6 to 1.7 fC rms a code, which brings
-the estimate to about 8 LSB rms in range A and 3.5 LSB in range B. With 1 pF on the
-pin the estimate is about 2.9 and 1.1 LSB (a `signoff sim` of the noise bench at
-cpin 1 pF, tt). The comparator's noise is not included. A dark zero samples the input
-as a conversion does, so its N0 freezes the input term into every code that shares it:
-2.06 LSB rms in range A and 0.91 LSB in range B at tt (dark_n0_lsb of the noise bench). Both noise aims of the design
-review, R9 (the OTA under half of the kT/C floor) and R18 (the sink's share under
-0.1 fC), are missed and stand in signoff/pending.
+Transient runs are noiseless, so the noise of a code is an estimate from .noise. The
+noise bench writes the spectra and measure/noise.py weights each window as a charge
+difference, 2 C^2 times the integral of S(f) (1 - cos 2 pi f T). A code holds these
+terms:
+
+- the 10 pF input, sampled at reset release and at input-off 256 counts later;
+- the charge the sink draws out of SUM while the pin moves, over a full-scale
+  de-integration (256 + N0 counts) and over the zero cycle's (N0 counts, frozen into
+  every code until the next zero);
+- the shot noise of the reference over both de-integrations and of the sensor over
+  the integration.
+
+The sink's terms are read from the spectrum of its current into a held SUM. For a pin
+capacitance to ground that equals C times the pin's movement, which the bench also
+prints (pin_voltage_lsb). With the rebuilt sink the pin voltage also carries charge
+that the amplifier's output couples through its input device's gate capacitance,
+which never passes the cascode, so C times the pin voltage reads higher. The
+comparator's noise is not included.
+
+Figures in LSB rms from the .ci/run of commit e7bd6f0 on a clean clone (extracted
+core, 20 pF on the iref pin, after a normal zero). That run failed: range B at tt did
+not converge and two project rows were missed (doc/design_notes.md, Quiet reference
+pin), so the Results above still cite the earlier run.
+
+| term | A tt | A ss_cold | A ff_hot | B tt | B ss_cold | B ff_hot |
+|---|---|---|---|---|---|---|
+| input samples (and a dark N0's frozen term) | 2.08 | 1.99 | 2.14 | 0.92 | 0.88 | 0.95 |
+| sink, de-integration | 0.44 | 0.49 | 0.41 | 0.16 | 0.16 | 0.16 |
+| sink, zero cycle | 0.24 | 0.31 | 0.19 | 0.09 | 0.10 | 0.09 |
+| sink share (row sink_noise, range A, at most 1) | 0.51 | 0.57 | 0.45 | 0.18 | 0.19 | 0.18 |
+| reference shot, de-integration and zero | 0.47, 0.13 | 0.47, 0.13 | 0.47, 0.13 | 0.30, 0.08 | 0.30, 0.08 | 0.30, 0.08 |
+| sensor shot, full scale | 0.45 | 0.45 | 0.45 | 0.29 | 0.29 | 0.29 |
+| whole code (rows at most 2.5 and 1.2) | 2.24 | 2.18 | 2.29 | 1.03 | 0.99 | 1.05 |
+| with 100 pF on the pin: sink share, whole code | 1.06, 2.42 | 1.27, 2.45 | 0.86, 2.40 | 0.53, 1.14 | 0.56, 1.13 | 0.48, 1.14 |
+
+The input samples dominate. The OTA raises them above the kT/C floor of 0.29 fC (1.44
+LSB in range A), and its share stays above the aim of half the floor (R9, in
+signoff/pending). The first regulated sink gave 6.3 LSB over the de-integration and
+2.8 LSB over the zero cycle in range A, 80 % of it the flicker of its small mirror;
+the rebuilt one spends 9.8 uA on a large weak-inversion pair and level device. By
+device (`make noise-devices`, schematic, tt) the level device XN4, the pair halves XP3
+and XP4 and the cascode XN3 each make about a fifth of the sink's share in range A. A
+dark zero freezes the input term into every code that shares it (dark_n0_lsb, as in
+the first row), so dark zeros pay off in range B, where a dark current is worth up to
+25 LSB.
 
 ## Layout
 
@@ -451,14 +493,15 @@ keeps its estimated loads of 20 fF on SUM and on OUT.
 | ota | 89.7 by 51.1 um | input pair in one row, fingers ABBAABBAAB with a dummy at each end; mirrors and folding sources ABBA; each booster beside the cascode it drives; 1 pF MIM beside the pair |
 | cap_bank | 20.5 by 12.9 um | 50 fF and 80 fF MIM side by side, top plates on SUM |
 | switches | 17.7 by 13.7 um | XP4, XP5 and XP1 side by side in one n-well at vref; VDDA PMOS in a well of their own; SUM on Metal1 with vref beside it and every gate pad facing away |
-| sink | 47.3 by 68.3 um | steering pair sharing c in one diffusion, cascode and pull-down under the amplifier, 2 pF MIM below with its top plate on iref |
+| sink | 93.3 by 105.4 um | pair XP3/XP4 in one row ABBAABBAABBAABBA with an end dummy each side, in one n-well with the tail; mirror side by side below, then XN4; XR1 and XR2 as rhigh serpentines of 4 and 26 segments beside the 2 pF MIM; steering pair sharing c with the cascode in the bottom corner |
 | input_esd | 85.2 by 33.7 um | XD1 (p+ on IN) and XD4 in one guard well at vref with the poly resistor over it; XD3 in a separate vdda well 3 um away; diode areas covered in Metal1 and tied to Metal2 buses; substrate ring |
 
 The extracted switches couple 34 aF from ing, 25 aF from rst and rstgb and 15 aF from
 ingb to SUM, so the 2.8 V step of rstgb at reset release moves 0.07 fC. The input
 switch was trimmed on the extracted netlist, with input_esd's 1 kohm in front of it,
 to 0.68 um. The pictures below were drawn
-from build/gds by `make plots` at commit a0930f3.
+from build/gds by `make plots` at commit a0930f3. The sink picture shows the first sink,
+before its rebuild for noise; it has not been redrawn yet.
 
 ![OTA](plots/layout_ota.png)
 
@@ -472,10 +515,9 @@ from build/gds by `make plots` at commit a0930f3.
 
 ## Limitations
 
-- The noise estimate misses both noise aims of the design review (the OTA's share under
-  half of the kT/C floor, and the sink's share under 0.1 fC with 20 pF on the iref pin). Range A
-  codes will carry about 8 LSB rms of noise with 20 pF on the pin, or about 2.9 LSB rms
-  with 1 pF. Both stand in signoff/pending.
+- The noise estimate misses the OTA's aim of half the kT/C floor (R9). A full-scale range A
+  code carries about 2.2 to 2.3 LSB rms with 20 pF on the iref pin, and about 2.4 LSB
+  with 100 pF.
 - The comparator and the level shifters are not drawn, and the wiring between the
   blocks is an estimate.
 - input_esd gives IN no forward path for a negative zap; IN falls to XD1's reverse

@@ -158,6 +158,24 @@ noise by that ratio squared.
   resistor is now one serpentine of the kit's PCell with its bends parameter (3 and 25
   bends), which the match extracts as one device.
 
+- **Open: the range B operating point still fails with the rebuilt sink.** In the
+  .ci/run of commit e7bd6f0 (46 minutes on 8 cores, clean clone) the range_b deck at
+  tt stopped with 'Too many iterations without convergence' after gmin and source
+  stepping failed and the transient fallback left the circuit unsettled, so
+  range_b_0p5pa, range_b_5pa and range_b_9p5pa gave no value at tt, and range_b_low
+  converged only by the fallback at tt and ss_cold. With ideal resistors in place of
+  XR1 and XR2, or with the channel's ground at the simulator's (vground 0), the same
+  deck converges. Tying the resistors' body to the dump node, nodesets on vlevel,
+  vcas, mirror, tail and iref, and 200 gmin and source steps did not help. The kit's
+  rhigh model (r3_cmc) warns that V(i1,c) exceeds its vmax during the stepping. The
+  next try is to set the gain and the level without r3_cmc resistors.
+- **Two project rows missed in the same run.** back_to_back at ss_cold read a code step
+  of -1 with fractional errors of -0.043 and -0.139 LSB, a step of 0.1 LSB across a
+  code boundary, as the earlier note on this row describes. model_fraction_agreement_b
+  read -0.124 count at ff_hot against 0.1, where the helper's run on the segmented
+  resistors read -0.068; the transistor fraction in range B moves by about 0.05 count
+  with the time step.
+
 With 20 pF on the pin the sink's share is 0.49 LSB rms in range A and 0.18 LSB in
 range B at tt on the schematic (noise bench). By device (`make noise-devices`,
 schematic, tt, charge over both windows) range A is XN4 26 %, the cascode XN3 21 %
