@@ -110,7 +110,10 @@ the pin at an internal level of 0.52 to 0.63 V over the corners, so the pin move
 about 1 to 2 mV between the ranges and only the cascode gate moves. The loop keeps
 about 90 degrees of phase margin (extracted, every corner) with 0 to 20 pF on the pin
 besides the sink's own 2 pF, and a range change with 20 or 100 pF on the pin settles
-within the wait. 100 pF is the largest pin capacitance shown by the range-change runs.
+within the wait. 100 pF is the largest pin capacitance shown by the range-change runs:
+`make range-change-100p` at commit b079376 (the sink drawn with segmented resistors,
+electrically the same) read -0.2, -0.2 and 0.8 LSB at 190 pA after a change from range
+B (tt, ss_cold, ff_hot) and -0.2 LSB at 9.5 pA after a change from range A at all three.
 
 Within the loop bandwidth the pin follows the amplifier's input noise, and every
 movement of the pin is charge drawn through SUM. The amplifier is therefore built for
