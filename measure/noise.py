@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -137,6 +136,11 @@ def charge_spectrum(frequency, current):
     return frequency, [i / (2 * math.pi * f) for f, i in zip(frequency, current)]
 
 
+def windows(tclk, n0):
+    """Integration, full-scale de-integration and zero-cycle de-integration, in seconds"""
+    return 256 * tclk, (256 + n0) * tclk, n0 * tclk
+
+
 def terms(parameters, spectra):
     """Each noise term of one code in LSB rms, and the totals.
 
@@ -145,9 +149,7 @@ def terms(parameters, spectra):
     """
     tclk, iref, cin, n0 = (parameters[name] for name in ("tclk", "iref_value", "cin", "n0"))
     lsb = iref * tclk
-    integrate = 256 * tclk
-    deintegrate = (256 + n0) * tclk
-    zero = n0 * tclk
+    integrate, deintegrate, zero = windows(tclk, n0)
 
     def rms(variance, capacitance=1.0):
         return capacitance * math.sqrt(variance) / lsb
@@ -175,30 +177,17 @@ def terms(parameters, spectra):
     return result
 
 
-def device_name(name):
-    """A resistor drawn as segments (xr2a, xr2b, ...) counts as one device (xr2)"""
-    match = re.fullmatch(r"(xr\d+)[a-z]", name)
-    return match.group(1) if match else name
-
-
-def sum_spectra(spectra):
-    """Power sum of uncorrelated spectra on one sweep"""
-    frequency = spectra[0][0]
-    if any(other[0] != frequency for other in spectra[1:]):
-        raise ValueError("the spectra are not on one sweep")
-    return frequency, [math.sqrt(sum(spectrum[1][k] ** 2 for spectrum in spectra)) for k in range(len(frequency))]
-
-
 def device_shares(parameters, total, devices):
     """Each device's share of the sink's charge noise over a de-integration and the zero cycle's, in per cent.
 
     total and each device's spectrum are currents into SUM. The shares of uncorrelated sources add up to the total.
     """
-    tclk, n0 = parameters["tclk"], parameters["n0"]
+    tclk = parameters["tclk"]
+    _, deintegrate, zero = windows(tclk, parameters["n0"])
 
     def variance(spectrum):
         charge = charge_spectrum(*spectrum)
-        return window_variance(*charge, (256 + n0) * tclk) + window_variance(*charge, n0 * tclk)
+        return window_variance(*charge, deintegrate) + window_variance(*charge, zero)
 
     whole = variance(total)
     if whole <= 0:
@@ -213,12 +202,9 @@ def main(argv):
     log = (work / "run.log").read_text(errors="replace")
     if argv == ["devices"]:
         parameters = read_figures(log, ["tclk", "iref_value", "n0"])
-        devices = {}
-        for path in sorted(work.glob("device_*.txt")):
-            devices.setdefault(device_name(path.stem.removeprefix("device_")), []).append(read_spectrum(path))
+        devices = {path.stem.removeprefix("device_"): read_spectrum(path) for path in sorted(work.glob("device_*.txt"))}
         if not devices:
             raise FileNotFoundError(f"no device spectra in {work}")
-        devices = {name: sum_spectra(spectra) for name, spectra in devices.items()}
         for name, value in device_shares(parameters, read_spectrum(work / "sum.txt"), devices).items():
             print(f"{name if name == 'sink_lsb' else 'share_' + name + '_pct'} = {value:.4g}")
         return

@@ -9,8 +9,7 @@ from pathlib import Path
 import pytest
 
 from measure.noise import (
-    Q_ELECTRON, charge_spectrum, device_name, device_shares, read_spectrum, sampled_pair_variance, sum_spectra,
-    terms, window_variance,
+    Q_ELECTRON, charge_spectrum, device_shares, read_spectrum, sampled_pair_variance, terms, window_variance,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -254,10 +253,3 @@ def test_post_script_devices_without_spectra(tmp_path):
     assert result.returncode != 0
     assert "no device spectra" in result.stderr
 
-
-def test_resistor_segments_count_as_one():
-    assert [device_name(name) for name in ("xr2a", "xr2z", "xr1d", "xn10", "xp4", "bias")] == \
-        ["xr2", "xr2", "xr1", "xn10", "xp4", "bias"]
-    assert sum_spectra([([1.0, 2.0], [3.0, 0.0]), ([1.0, 2.0], [4.0, 1.0])]) == ([1.0, 2.0], [5.0, 1.0])
-    with pytest.raises(ValueError):
-        sum_spectra([([1.0, 2.0], [3.0, 0.0]), ([1.0, 3.0], [4.0, 1.0])])
