@@ -155,6 +155,14 @@ class Block:
             self.rect("Metal1", min(xs) - HALF_PAD, centre - 0.15, max(xs) + HALF_PAD, centre + 0.15)
         return centre
 
+    def tie_off(self, dummy, y):
+        """A one-finger dummy's gate strapped to its source and drain, both carried out to y."""
+        centre = dummy.gate_centre(0)
+        strap_y = self.strap(dummy, [0], +1, [centre])
+        self.extend(dummy, 0, y)
+        self.extend(dummy, 1, y)
+        self.rect("Metal1", dummy.column_centre(0) - 0.08, strap_y - 0.15, centre, strap_y + 0.15)
+
     def extend(self, mos, k, y):
         """Column k's Metal1 carried from the Activ edge out to y."""
         left, right = mos.column(k)

@@ -123,11 +123,7 @@ def draw(block):
 
     # dummies: gate, source and drain on vssa, up to the ptap strip
     for dummy in (dummy_left, dummy_right):
-        centre = dummy.gate_centre(0)
-        dummy_y = block.strap(dummy, [0], +1, [centre])
-        block.extend(dummy, 0, Y_TAP_N)
-        block.extend(dummy, 1, Y_TAP_N)
-        block.rect("Metal1", dummy.column_centre(0) - 0.08, dummy_y - 0.15, centre, dummy_y + 0.15)
+        block.tie_off(dummy, Y_TAP_N)
 
     # inp: bar to the MIM bottom plate through a Metal5 tab
     inp_x = pair.gate_centre(a_fingers[0])

@@ -124,11 +124,7 @@ def draw(block):
 
     # dummies off: gate, source and drain on vdda; the left one also joins the two n-taps
     for dummy in (dummy_left, dummy_right):
-        centre = dummy.gate_centre(0)
-        dummy_y = block.strap(dummy, [0], +1, [centre])
-        block.extend(dummy, 0, ntap_high)
-        block.extend(dummy, 1, ntap_high)
-        block.rect("Metal1", dummy.column_centre(0) - 0.08, dummy_y - 0.15, centre, dummy_y + 0.15)
+        block.tie_off(dummy, ntap_high)
     block.extend(dummy_left, 0, ntap_low)
     block.extend(dummy_left, 1, ntap_low)
 
