@@ -23,10 +23,26 @@ set names = ( "first" "second" )
 set ideals = ( "243.2" "243.2" )
 .endc
 
+* time points on the clock's rising edges
+* The clock's bridge reads the clock only at the simulator's time points, so with 100 ns
+* steps it can see a rising edge up to 100 ns late, and a comparator edge that comes in
+* that time is counted on the one clock edge or the next by chance. At ss_cold the first
+* code's comparator edge came 19 ns after a clock edge and the two codes differed by one
+* with the same fraction. Each corner of this saw-tooth is a breakpoint, 2 ns after a
+* rising edge's mid-point, so the bridge sees every rising edge within 2 ns.
+vmark mark 0 pwl(0 0 {0.25*tclk+2n} 0 {1.25*tclk+2n} 1) r={0.25*tclk+2n}
+rmark mark 0 1
+
 .include $ROOT/benches/conversion.inc
 
+* The code step is what the sensor node's memory would show, but at a code boundary a step
+* of 0.1 LSB flips it, and each fraction moves by about that much with the time step
+* (doc/design_notes.md). The step of the fractions, before the counters round them, is
+* read beside it.
 .control
 let code_step = code_second - code_first
 echo "code_step = $&code_step"
+let frac_step = frac_err_second - frac_err_first
+echo "frac_step = $&frac_step"
 .endc
 .end

@@ -53,6 +53,7 @@ foreach name $names
   meas tran cross_now when cmpn=0.5 rise=$&edge_count
   let frac_err = (cross_now - steer_now) / tclk - counts_zero - ideal
   echo "frac_err_$name = $&frac_err"
+  let frac_err_$name = frac_err
   let code_$name = code_now
   echo "code_$name = $&code_now"
   echo "err_$name = $&err"

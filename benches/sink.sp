@@ -11,7 +11,7 @@ vdda vdda 0 {vdd}
 vssa vssa 0 0
 vvref vref_src 0 1.8
 rvref vref_src vref 100
-xdiode ibias ibias vdda vdda sg13_hv_pmos w=2u l=2u
+xdiode ibias ibias vdda vdda sg13_hv_pmos w=2u l=4u      ; the OTA's XMP0, the channel's 1 uA bias diode
 ibias ibias 0 1u
 
 * bench reference: 200 pA or 10 pA sink with 1e15 ohm and 1 pF

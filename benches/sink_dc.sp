@@ -7,7 +7,7 @@ jujrad sink: operating point and output resistance at the sum port
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 vref vref 0 1.8
-xdiode ibias ibias vdda vdda sg13_hv_pmos w=2u l=2u
+xdiode ibias ibias vdda vdda sg13_hv_pmos w=2u l=4u      ; the OTA's XMP0, the channel's 1 uA bias diode
 ibias ibias 0 1u
 
 * one sink steered to SUM, one to the dump, each on its own bench reference

@@ -18,7 +18,7 @@ XN2 dump steerb c vssa sg13_hv_nmos w=0.3u l=0.45u     ; matches XN1
 
 * cascode on the iref pin
 XN3 c vcas iref vssa sg13_hv_nmos w=1u l=4u            ; long, high output resistance
-XC1 iref vssa cap_cmim w=36.5u l=36.5u                 ; 2 pF, sets the loop's fast end
+XC1 vssa iref cap_cmim w=36.5u l=36.5u                 ; 2 pF, sets the loop's fast end; bottom plate on the pin
 
 * pin level
 * The dump node sits at vref, so the level's current comes from the reference and

@@ -89,7 +89,11 @@ stands in ``signoff/pending``.
        de-integration and eight reset counts do not restore it.
      - costs margin
      - The reset phase lasts 32 counts in both ranges.
-     - Project row ``back_to_back`` (ss_cold): both codes read 243.
+     - Project rows ``back_to_back`` (ss_cold, the second code less the first) and
+       ``back_to_back_fraction`` (ss_cold, the second fractional error less the
+       first, within 0.25 LSB); the deck puts a time point within 2 ns of every
+       rising clock edge, without which the codes of the e7bd6f0 core read 244 and
+       243 with the same fraction (doc/design_notes.md, Channel simulation).
    * - R8
      - zero_b subtracted a pedestal computed for 130 fF, which is off by 1.4
        counts at the bcs capacitor corner.

@@ -210,20 +210,25 @@ def draw(block):
     via(head_x, head_y, "Metal1", "Metal4")
     block.route("Metal4", (dump_x, dump_y), (dump_x, head_y), (head_x, head_y))
 
-    # iref: cascode source and pull-down drain, up to TopMetal1 and over to the top plate
+    # iref: cascode source and pull-down drain, up to Metal5 and over to the bottom plate
+    # The bottom plate takes the pin and the top plate the ring: the kit's model puts a
+    # 55 mohm resistor in series with the top plate, and on the pin its round-off in a
+    # transient ran as a current of several fA (doc/design_notes.md).
     iref_x, iref_y = X_GROUP - 0.8, Y_GROUP + 1.5
     block.extend(cascode, 0, pulldown.y)
     block.rect("Metal1", iref_x - 0.19, iref_y - 0.2, cascode.column(0)[1], iref_y + 0.2)
     via(iref_x, iref_y, "Metal1", "Metal5")
-    block.rect("Metal5", iref_x - 0.31, iref_y - 0.31, iref_x + 0.31, iref_y + 0.31)
-    block.rect("TopVia1", iref_x - 0.21, iref_y - 0.21, iref_x + 0.21, iref_y + 0.21)
-    block.rect("TopMetal1", MIM_X + MIM_SIDE - 1.0, iref_y - 0.82, iref_x + 0.82, iref_y + 0.82)
-    block.label("TopMetal1", "iref", iref_x - 2.0, iref_y)
+    block.rect("Metal5", MIM_X + MIM_SIDE, iref_y - 0.31, iref_x + 0.31, iref_y + 0.31)
+    block.label("Metal5", "iref", iref_x - 2.0, iref_y)
 
-    # pin capacitor bottom plate to the ring
+    # pin capacitor top plate to the ring: Metal5 up from the ring, clear of the bottom
+    # plate, and TopMetal1 from there onto the top plate
     plate_x = 10.0
-    block.rect("Metal5", plate_x - 0.5, ring_y - 0.19, plate_x + 0.5, MIM_Y)
+    top_via_y = -0.9
+    block.rect("Metal5", plate_x - 0.5, ring_y - 0.19, plate_x + 0.5, top_via_y + 0.31)
     via(plate_x, ring_y, "Metal1", "Metal5")
+    block.rect("TopVia1", plate_x - 0.21, top_via_y - 0.21, plate_x + 0.21, top_via_y + 0.21)
+    block.rect("TopMetal1", plate_x - 0.82, top_via_y - 0.63, plate_x + 0.82, MIM_Y + 1.0)
 
     # vcas on the cascode and detector gates
     cascode_pad = X_GROUP + 3.5

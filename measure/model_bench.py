@@ -1,4 +1,9 @@
-"""Model bench: block parameters at this corner, the real-number model, and a transistor conversion in each range"""
+"""Model bench: block parameters at this corner, the real-number model, and a transistor conversion in each range
+
+With --blocks it stops before the transistor conversions: the block figures, the model's
+parameters and its own codes, in about two minutes a corner where the conversions take
+fourteen. The rows on the model's parameters, and the fault that moves one, use that run.
+"""
 
 import csv
 import os
@@ -33,15 +38,17 @@ MODEL_FIGURES = ["model_code", "model_n0", "model_frac", "model_code_b", "model_
 MODEL_SOURCES = ["rtl/sequencer.sv", "model/channel.sv", "benches/model_tb.sv"]
 
 
-def run_blocks(work, header, netlist):
+def run_blocks(work, header, netlist, conversions=True):
     """Every block deck, one after another, with the two long transistor conversions beside them"""
     figures = {}
     started = {}
+    wanted = BLOCKS if conversions else {name: block for name, block in BLOCKS.items() if name not in CONVERSIONS}
     try:
-        for name in CONVERSIONS:
-            deck, params, _ = BLOCKS[name]
-            started[name] = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
-        for name, (deck, params, names) in BLOCKS.items():
+        if conversions:
+            for name in CONVERSIONS:
+                deck, params, _ = BLOCKS[name]
+                started[name] = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
+        for name, (deck, params, names) in wanted.items():
             if name in started:
                 process = started[name]
             else:
@@ -109,11 +116,15 @@ def run_model(work, parameters):
     return read_model_log(result.stdout)
 
 
-def main():
+def main(argv):
+    conversions = "--blocks" not in argv[1:]
+    unknown = [arg for arg in argv[1:] if arg != "--blocks"]
+    if unknown:
+        raise ValueError(f"unknown arguments: {' '.join(unknown)}")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     work = Path(os.environ["SIGNOFF_DIR"])
 
-    figures = run_blocks(work, header, netlist)
+    figures = run_blocks(work, header, netlist, conversions)
     parameters = model_parameters(figures)
     model, points = run_model(work / "model", parameters)
 
@@ -128,7 +139,6 @@ def main():
         writer.writerow(["code", "inl_lsb"])
         writer.writerows((k + 1, value) for k, value in enumerate(inl))
 
-    transistor, transistor_b = figures["convert"], figures["convert_b"]
     printed = {
         "cf_a_ff": figures["cap_bank"]["cf_a_ff"],
         "cf_b_ff": figures["cap_bank"]["cf_b_ff"],
@@ -148,31 +158,39 @@ def main():
         "td_b_us": parameters["TD_B"] * 1e6,
         "model_code": model["model_code"],
         "model_n0": model["model_n0"],
-        "transistor_code": transistor["code_100"],
-        "transistor_n0": transistor["n0"],
-        "code_diff": model["model_code"] - transistor["code_100"],
-        "n0_diff": model["model_n0"] - transistor["n0"],
         "model_frac_100": model["model_frac"],
-        "transistor_frac_100": transistor["frac_err_100"],
-        "frac_diff_a": model["model_frac"] - transistor["frac_err_100"],
         "model_code_9p5": model["model_code_b"],
         "model_n0_b": model["model_n0_b"],
-        "transistor_code_9p5": transistor_b["code_9p5"],
-        "transistor_n0_b": transistor_b["n0"],
-        "code_diff_b": model["model_code_b"] - transistor_b["code_9p5"],
         "model_frac_9p5": model["model_frac_b"],
-        "transistor_frac_9p5": transistor_b["frac_err_9p5"],
-        "frac_diff_b": model["model_frac_b"] - transistor_b["frac_err_9p5"],
         "inl_lsb": abs(worst(inl)),
         "dnl_lsb": abs(worst(dnl)),
     }
+    if conversions:
+        printed.update(agreement(model, figures["convert"], figures["convert_b"]))
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
 
 
+def agreement(model, transistor, transistor_b):
+    """The model's codes and fractions less the transistors', in each range"""
+    return {
+        "transistor_code": transistor["code_100"],
+        "transistor_n0": transistor["n0"],
+        "code_diff": model["model_code"] - transistor["code_100"],
+        "n0_diff": model["model_n0"] - transistor["n0"],
+        "transistor_frac_100": transistor["frac_err_100"],
+        "frac_diff_a": model["model_frac"] - transistor["frac_err_100"],
+        "transistor_code_9p5": transistor_b["code_9p5"],
+        "transistor_n0_b": transistor_b["n0"],
+        "code_diff_b": model["model_code_b"] - transistor_b["code_9p5"],
+        "transistor_frac_9p5": transistor_b["frac_err_9p5"],
+        "frac_diff_b": model["model_frac_b"] - transistor_b["frac_err_9p5"],
+    }
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (KeyError, OSError, RuntimeError, ValueError, subprocess.SubprocessError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

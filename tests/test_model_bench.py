@@ -3,7 +3,7 @@
 import pytest
 
 from measure.figures import read_figures
-from measure.model_bench import BLOCKS, model_parameters, read_model_log
+from measure.model_bench import BLOCKS, agreement, main, model_parameters, read_model_log
 
 
 def block_figures(**changes):
@@ -133,3 +133,21 @@ def test_model_log_read():
 def test_model_log_missing_or_garbled(log):
     with pytest.raises(ValueError):
         read_model_log(log)
+
+
+def test_agreement_is_model_less_transistors():
+    model = {"model_code": 128, "model_n0": 21, "model_frac": -0.08, "model_code_b": 243, "model_n0_b": 18,
+             "model_frac_b": -0.34}
+    figures = block_figures(convert={"code_100": 129.0, "n0": 20.0, "frac_err_100": -0.05},
+                            convert_b={"code_9p5": 244.0, "n0": 18.0, "frac_err_9p5": -0.22})
+    result = agreement(model, figures["convert"], figures["convert_b"])
+    assert result["code_diff"] == -1
+    assert result["n0_diff"] == 1
+    assert result["frac_diff_a"] == pytest.approx(-0.03, abs=1e-12)
+    assert result["code_diff_b"] == -1
+    assert result["frac_diff_b"] == pytest.approx(-0.12, abs=1e-12)
+
+
+def test_unknown_argument_raises():
+    with pytest.raises(ValueError):
+        main(["model_bench", "--block"])

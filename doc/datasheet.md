@@ -496,7 +496,7 @@ keeps its estimated loads of 20 fF on SUM and on OUT.
 | ota | 89.7 by 51.1 um | input pair in one row, fingers ABBAABBAAB with a dummy at each end; mirrors and folding sources ABBA; each booster beside the cascode it drives; 1 pF MIM beside the pair |
 | cap_bank | 20.5 by 12.9 um | 50 fF and 80 fF MIM side by side, top plates on SUM |
 | switches | 17.7 by 13.7 um | XP4, XP5 and XP1 side by side in one n-well at vref; VDDA PMOS in a well of their own; SUM on Metal1 with vref beside it and every gate pad facing away |
-| sink | 93.3 by 105.4 um | pair XP3/XP4 in one row ABBAABBAABBAABBA with an end dummy each side, in one n-well with the tail; mirror side by side below, then XN4; XR1 and XR2 as rhigh serpentines of 4 and 26 segments beside the 2 pF MIM; steering pair sharing c with the cascode in the bottom corner |
+| sink | 93.3 by 105.4 um | pair XP3/XP4 in one row ABBAABBAABBAABBA with an end dummy each side, in one n-well with the tail; mirror side by side below, then XN4; XR1 and XR2 as rhigh serpentines of 4 and 26 segments beside the 2 pF MIM, its bottom plate on the pin and its top plate on the ring; steering pair sharing c with the cascode in the bottom corner |
 | input_esd | 85.2 by 33.7 um | XD1 (p+ on IN) and XD4 in one guard well at vref with the poly resistor over it; XD3 in a separate vdda well 3 um away; diode areas covered in Metal1 and tied to Metal2 buses; substrate ring |
 
 The extracted switches couple 34 aF from ing, 25 aF from rst and rstgb and 15 aF from

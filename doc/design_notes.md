@@ -77,6 +77,26 @@ that was kept.
   schematic OTA then agree within 0.06 LSB. tests/cases/cmim_series_r.sp shows the
   round-off on its own.
 
+- **The clock's bridge sees an edge only at a time point, up to a maximum step late.**
+  back_to_back at ss_cold read codes 244 and 243 with the same fraction, -0.044 LSB, in
+  a run of this session on the e7bd6f0 core. With its waveforms saved, the steering edge
+  of the first conversion came 99 ns after the clock's rising edge and that of the
+  second 10 ns after; the sequencer launches steer when the bridge sees the edge, and
+  the clock is a sine through tanh with no capacitance on its node, so nothing holds the
+  time step there. The first comparator edge then came 19 ns after a clock edge and the
+  second 70 ns before one, and N1 differed by one. A 1 pF on the clock pin made the run
+  over five times as long (stopped unfinished after 13.5 minutes of CPU time). The back_to_back deck now adds a
+  saw-tooth source whose corners, 2 ns after each rising edge, are breakpoints, so the
+  bridge sees every rising edge within 2 ns. On the same core at ss_cold both codes read
+  243 with fractions of -0.095 LSB, and the run took 222 s against 157 s without it
+  (signoff sim, with other runs beside it on the machine). The other conversion decks
+  keep 100 ns (range A) and 5 us (range B) steps, so their codes can still move by one
+  count where a comparator edge falls just after a clock edge; their fractions
+  (comparator edge less steering edge) are read from the waveforms and do not. The
+  earlier note on this row (Input protection) took the step for simulator noise in the
+  fractions; the fractions of that run differed by 0.1 LSB, but the codes differed for
+  this reason.
+
 ## Regulated sink
 
 - **The gate clamp latched the loop at 200 pA.** The replica of the cascode first had
@@ -158,23 +178,47 @@ noise by that ratio squared.
   resistor is now one serpentine of the kit's PCell with its bends parameter (3 and 25
   bends), which the match extracts as one device.
 
-- **Open: the range B operating point still fails with the rebuilt sink.** In the
+- **The range B operating point ran out of Newton iterations, not of solutions.** In the
   .ci/run of commit e7bd6f0 (46 minutes on 8 cores, clean clone) the range_b deck at
-  tt stopped with 'Too many iterations without convergence' after gmin and source
-  stepping failed and the transient fallback left the circuit unsettled, so
-  range_b_0p5pa, range_b_5pa and range_b_9p5pa gave no value at tt, and range_b_low
-  converged only by the fallback at tt and ss_cold. With ideal resistors in place of
-  XR1 and XR2, or with the channel's ground at the simulator's (vground 0), the same
-  deck converges. Tying the resistors' body to the dump node, nodesets on vlevel,
-  vcas, mirror, tail and iref, and 200 gmin and source steps did not help. The kit's
-  rhigh model (r3_cmc) warns that V(i1,c) exceeds its vmax during the stepping. The
-  next try is to set the gain and the level without r3_cmc resistors.
+  tt stopped with 'Too many iterations without convergence', so range_b_0p5pa,
+  range_b_5pa and range_b_9p5pa gave no value at tt, and range_b_low converged only by
+  the transient fallback at tt and ss_cold. Tying the resistors' body to the dump
+  node, nodesets on vlevel, vcas, mirror, tail and iref, and 200 gmin and source steps
+  did not help. The log of that run names the last failure: 'Too many analog/event-driven
+  solution alternations' at the comparator's bridge. Every gmin and source stepping
+  failed, the transient fallback (10 us) left the long time constants unsettled, the
+  next Newton run from there failed again, and the loop repeated 44 times in 9 minutes.
+  In scratch copies of the deck (extracted core, tt, 10 us) an ideal resistor in place
+  of input_esd's rppd, or of the sink's two rhigh, let dynamic gmin stepping complete;
+  gmin 1e-15, nodesets on IN's side, gshunt 1e-18 and vntol 1e-5 did not, and itl1
+  1000 alone did not. itl2 500 (50 by default), the Newton limit of each gmin step,
+  let dynamic gmin stepping complete at tt, ss_cold and ff_hot in 8 to 13 s. The pair
+  and cascode in weak inversion at 10 pA behind about 38 dB of gain converge slowly,
+  not wrongly: the same solution is reached with ideal resistors. The channel
+  configurations now run with itl1 1000 and itl2 500, which only the operating point
+  uses. The resistors stay as drawn.
 - **Two project rows missed in the same run.** back_to_back at ss_cold read a code step
-  of -1 with fractional errors of -0.043 and -0.139 LSB, a step of 0.1 LSB across a
-  code boundary, as the earlier note on this row describes. model_fraction_agreement_b
-  read -0.124 count at ff_hot against 0.1, where the helper's run on the segmented
-  resistors read -0.068; the transistor fraction in range B moves by about 0.05 count
-  with the time step.
+  of -1 with fractional errors of -0.043 and -0.139 LSB, and model_fraction_agreement_b
+  read -0.124 count at ff_hot against 0.1. Both are taken up below (Channel simulation,
+  Model).
+- **The pin capacitor's top plate sat on the pin, and the kit's 55 mohm in series with
+  it made fA of current out of round-off.** The model's lost current at ff_hot was -12.3
+  fA from the sink's operating point (sink_dc), and range B's transistor fraction read
+  as if it were -7.9 fA. A sense source on XN1's SUM side in a scratch copy of the model
+  bench's range B deck (extracted core, ff_hot) read iref plus 7.4 fA over the
+  conversion's de-integration less the zero cycle's. The sink alone read -11.5 fA at its
+  operating point with abstol down to 1e-17, but -14.6 fA in a transient and -6.0 fA in
+  a transient with its ground 1.8 V below the simulator's, as the channel benches run
+  it. With an ideal 2 pF in place of XC1 the transient read the operating point's figure
+  in both frames (tests/cases/cmim_series_r.sp shows the same round-off on its own).
+  cap_cmim is a 55 mohm resistor into the top plate, and on the high-impedance pin the
+  round-off of its current is a few fA a time point, which a steady transient
+  integrates. XC1 now has its bottom plate on the pin and its top plate on vssa, a stiff
+  node. The same scratch deck then read a transistor fraction of -0.331 at ff_hot
+  against the model's -0.342 (top plate on the dump: -0.328). The pin takes the bottom
+  plate's parasitic to the substrate as well, which adds to the 2 pF and the bench's 20
+  pF. The sink was redrawn (Metal5 from the pin to the bottom plate, TopMetal1 from the
+  ring to the top plate), DRC and LVS clean.
 
 With 20 pF on the pin the sink's share is 0.49 LSB rms in range A and 0.18 LSB in
 range B at tt on the schematic (noise bench). By device (`make noise-devices`,
@@ -201,6 +245,16 @@ amplifier and level draw 9.8 uA, 6.9 uA from VDDA and 2.9 uA from vref.
   number and reads the temperature from a behavioural source.
 - **Every .noise analysis opens plots of its own**, so a vector made after one analysis
   is gone after the next. The noise bench keeps each total as a variable.
+- **CI ran 46 minutes against its aim of 30** (commit e7bd6f0). Summed over its runs the
+  spec check was about 14,000 s of ngspice on 8 workers: the model bench took 830 s a
+  corner (its range B conversion alone 805 s), range_a 2,700 s, sink_startup 2,200 s in
+  72 runs of about 30 s, and range_b at tt 860 s of failed operating points. The faults
+  took 980 s, nearly all of it the comparator fault rerunning the model bench with its
+  two transistor conversions at three corners. Now the rows on the model's parameters,
+  and that fault, use a second command bench, model_blocks (the same block decks and
+  the model, without the transistor conversions, about two minutes a corner), and
+  sink_startup runs its six starts beside one settled sink in one deck, four runs a
+  corner of 60 to 110 s at tt instead of 24.
 
 ## Sequencer build
 
@@ -384,6 +438,17 @@ amplifier and level draw 9.8 uA, 6.9 uA from VDDA and 2.9 uA from vref.
   abstol down to 1e-16. The model bench's decks take 20 ns and 0.5 us steps. The spread that remains,
   about 0.05 count either way in range B, is the simulator's, and it takes half of the
   0.1-count rows.
+
+- **The sink's own benches biased it from a shorter diode than the channel's.** sink.sp,
+  sink_dc.sp and sink_edges.sp mirrored 1 uA from a 2 by 2 um PMOS, the OTA's XMP0
+  is 2 by 4 um, so the rebuilt sink's tail (12 by 4 um) ran on about half its 6 uA
+  there. The three benches now use XMP0's size. At ff_hot the lost current moved from
+  -12.3 to -12.7 fA (abstol 1e-14).
+- **The model's range B fraction disagreed at ff_hot (-0.124 count)** because the
+  transistors' was wrong, not the model's: the pin capacitor's top-plate resistor made
+  a few fA of round-off current in the transient (Quiet reference pin). With XC1's
+  top plate on vssa a scratch run of the range B deck read -0.331 at ff_hot against the
+  model's -0.342.
 
 ## Logic and flow
 
