@@ -299,14 +299,14 @@ places each code edge midway between the points around it. Against the line thro
 the first and last edge, the INL is within 0.04 LSB at every corner and the DNL within
 0.07 LSB, which is the sweep's own resolution. The only term of the model that bends
 the curve within full scale, the sink's output resistance, moves it by far less.
-At 10, 100 and 190 pA the transistors give 13, 128 and 243, as the model does. Both plots were drawn by `make plots` at commit a0930f3 (tt).
+At 10, 100 and 190 pA the transistors give 13, 128 and 243, as the model does. Both plots were drawn by `make plots` at commit a15af8b (tt; the working tree differed from it only in this datasheet).
 
 ## Integrator loop gain
 
 ![Loop gain with either feedback capacitor](plots/loop_gain.png)
 
 The loop gain of the integrate phase, by Tian's method on the extracted OTA, bank and
-switches at tt (`make plots` at commit a0930f3), crosses 0 dB at 6.2 MHz with 85 degrees
+switches at tt (`make plots` at commit a15af8b), crosses 0 dB at 6.2 MHz with 85 degrees
 of margin in range A and at 9.1 MHz with 83 degrees in range B, with nothing at the
 input. 10 pF at the input moves the crossing down to 0.9 and 1.5 MHz, with more margin.
 The reset loop, where the T-switch closes the OTA at unity, is the tighter case, with
@@ -317,8 +317,8 @@ at least 74.6 degrees over the corners (reset_phase_margin).
 ![Range B zero-cycle figure over 0 to 50 C](plots/zero_cycle.png)
 
 The range B zero-cycle figure (N0 less the pedestal and the synchroniser latency, as
-an input current) stays between 0.029 and 0.051 pA from 0 to 50 C at the three corners'
-process and supply (`make plots` at commit a0930f3, core view). N0 moves by whole counts
+an input current) stays between 0.026 and 0.047 pA from 0 to 50 C at the three corners'
+process and supply (`make plots` at commit a15af8b, core view). N0 moves by whole counts
 of 0.039 pA, so the figure shows the pedestal's fraction of a count, and the leakage at
 SUM stays below one count over the whole range.
 
@@ -357,7 +357,10 @@ defaults, so the bench also compares the fractional counts before the counters r
 them: the comparator edge less the steering edge in counts, less the zero cycle's, less
 the ideal count, which on transistors is the conversion decks' frac_err. The rows
 model_fraction_agreement and model_fraction_agreement_b bound the difference within 0.1
-count, and model_agreement_b the range B codes within one. The transistor fraction moves
+count, and model_agreement_b the range B codes within one. The rows on the model's
+parameters, and the fault that moves one, read a second command bench, model_blocks
+(`python3 -m measure.model_bench --blocks`): the same block decks and the model, without
+the transistor conversions. The transistor fraction moves
 with the simulator's time step by a few hundredths of a count in range A and up to about
 0.05 count in range B, so these two decks take 20 ns and 0.5 us steps, five and ten
 times finer than the range benches.
@@ -503,8 +506,8 @@ The extracted switches couple 34 aF from ing, 25 aF from rst and rstgb and 15 aF
 ingb to SUM, so the 2.8 V step of rstgb at reset release moves 0.07 fC. The input
 switch was trimmed on the extracted netlist, with input_esd's 1 kohm in front of it,
 to 0.68 um. The pictures below were drawn
-from build/gds by `make plots` at commit a0930f3. The sink picture shows the first sink,
-before its rebuild for noise; it has not been redrawn yet.
+from build/gds by `make plots` at commit a15af8b, the sink as rebuilt for noise with its
+pin capacitor's bottom plate on the pin.
 
 ![OTA](plots/layout_ota.png)
 
