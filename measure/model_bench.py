@@ -34,26 +34,39 @@ BLOCKS = {
     "convert_b": ("benches/model_convert_b.sp", {}, ["code_9p5", "n0", "frac_err_9p5"]),
 }
 CONVERSIONS = ("convert", "convert_b")
+BLOCKS_AT_ONCE = 4
 MODEL_FIGURES = ["model_code", "model_n0", "model_frac", "model_code_b", "model_n0_b", "model_frac_b"]
 MODEL_SOURCES = ["rtl/sequencer.sv", "model/channel.sv", "benches/model_tb.sv"]
 
 
 def run_blocks(work, header, netlist, conversions=True):
-    """Every block deck, one after another, with the two long transistor conversions beside them"""
+    """Every block deck, with the two long transistor conversions beside them
+
+    With the conversions (about thirteen minutes) the block decks run one after another
+    beside them, since they finish long before. Without, up to BLOCKS_AT_ONCE block decks
+    run at a time, because the three loop decks and the comparator take about a minute each.
+    """
     figures = {}
     started = {}
-    wanted = BLOCKS if conversions else {name: block for name, block in BLOCKS.items() if name not in CONVERSIONS}
+    wanted = {name: block for name, block in BLOCKS.items() if name not in CONVERSIONS}
+    at_once = 1 if conversions else BLOCKS_AT_ONCE
     try:
         if conversions:
             for name in CONVERSIONS:
                 deck, params, _ = BLOCKS[name]
                 started[name] = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
-        for name, (deck, params, names) in wanted.items():
-            if name in started:
-                process = started[name]
-            else:
-                process = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
-            figures[name] = read_figures(decks.finish(process, work / name, TIMEOUT), names)
+        waiting = list(wanted)
+        running = []
+        while waiting or running:
+            while waiting and len(running) < at_once:
+                name = waiting.pop(0)
+                deck, params, _ = BLOCKS[name]
+                started[name] = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
+                running.append(name)
+            name = running.pop(0)
+            figures[name] = read_figures(decks.finish(started[name], work / name, TIMEOUT), BLOCKS[name][2])
+        for name in CONVERSIONS if conversions else ():
+            figures[name] = read_figures(decks.finish(started[name], work / name, TIMEOUT), BLOCKS[name][2])
     finally:
         for process in started.values():
             if process.poll() is None:

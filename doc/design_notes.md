@@ -254,7 +254,15 @@ amplifier and level draw 9.8 uA, 6.9 uA from VDDA and 2.9 uA from vref.
   and that fault, use a second command bench, model_blocks (the same block decks and
   the model, without the transistor conversions, about two minutes a corner), and
   sink_startup runs its six starts beside one settled sink in one deck, four runs a
-  corner of 60 to 110 s at tt instead of 24.
+  corner of 60 to 110 s at tt instead of 24. The .ci/run of d530379 on a clean clone
+  then took 33 minutes and passed: the spec check 1,664 s for about 12,450 s of runs
+  (the model bench 2,480 s, range_a 2,560 s, sink_startup 1,470 s, model_blocks 770 s)
+  and the faults 243 s, nearly all of it model_blocks, whose block decks ran one after
+  another (255 s a corner, three loop decks of about a minute each). model_blocks now
+  runs up to four block decks at once, 50 s at tt. signoff starts the runs in the order
+  of the rows, and range_b_low, listed last, started 1,500 s in and ran alone for the
+  last 160 s; the long rows (range_a and zero_b mismatch, range_b_low) are now listed
+  before the short ones.
 
 ## Sequencer build
 
