@@ -208,8 +208,8 @@ sink's currents were read from scratch operating-point decks that are not in the
 
 ## Results
 
-All figures are from the `.ci/run` of commit 9cb9137 on a clean clone on 2026-12-23
-(`signoff run` on each configuration in signoff/, 16.7 minutes on 8 cores), read from
+All figures are from the `.ci/run` of commit ad0aade on a clean clone on 2026-12-24
+(`signoff run` on each configuration in signoff/, 26.4 minutes on 8 cores), read from
 build/signoff/jujrad/spec/values.csv and build/signoff/input_esd/spec/values.csv. "core"
 means the channel with input_esd, the OTA, capacitor bank, switches and sink extracted
 (C only) and the comparator, level shifters and kit buffers as schematics; "extracted" means the figure's own blocks are all extracted;
@@ -224,69 +224,80 @@ specification's.
 | range_a_10pa | range_a.err_10 | within 2 LSB | core | 0.2 | 0.2 | 0.2 |
 | range_a_100pa, conversion_typical | range_a.err_100 | within 2 LSB | core | 0 | 0 | 0 |
 | range_a_190pa | range_a.err_190 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
-| range_b_0p5pa | range_b.err_0p5 | within 2 LSB | core | 0.2 | 0.2 | 0.2 |
-| range_b_5pa | range_b.err_5 | within 2 LSB | core | 0 | 0 | 0 |
+| range_b_0p5pa | range_b.err_0p5 | within 2 LSB | core | -0.8 | 0.2 | 0.2 |
+| range_b_5pa | range_b.err_5 | within 2 LSB | core | -1 | 0 | 0 |
 | range_b_9p5pa | range_b.err_9p5 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
-| zero_cycle_leakage (stretch 0.1 pA met) | zero_b.leak_pa | within 0.5 pA | core | | | 0.051 |
-| sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | core | -0.013 to 0.003 | | |
+| zero_cycle_leakage (stretch 0.1 pA met) | zero_b.leak_pa | within 0.5 pA | core | | | 0.047 |
+| sink_accuracy, 20 mismatch samples | sink.error_pct | within 0.5 % | core | -0.010 to 0.008 | | |
 | integrator_phase_margin, cin 0 to 10 pF, both ranges | loop.pm_deg | at least 60 deg | extracted | 82.8 | 82.9 | 82.5 |
-| supply_current | range_a.supply_ua | at most 50 uA | core | 23.2 | | |
+| supply_current | range_a.supply_ua | at most 50 uA | core | 28.6 | | |
 | model_agreement | model.code_diff | within 1 LSB | model and core | 0 | 0 | 0 |
-| model_inl (stretch) | model.inl_lsb | at most 1 LSB | model | 0.031 | 0.031 | 0.040 |
+| model_inl (stretch) | model.inl_lsb | at most 1 LSB | model | 0.053 | 0.059 | 0.043 |
 | logic_bench | logic.failures | 0 | RTL and model | 0 | | |
 | logic_reset | logic.reset_unknowns | 0 | RTL | 0 | | |
 | flow_setup_slack, slow and fast, 10 MHz, 5 % derate, 0.1 ns uncertainty | flow.setup_slack_ns | at least 0 ns | routed | 78.30 | | |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed | 0.059 | | |
 | flow_route_violations | flow.route_violations | 0 | routed | 0 | | |
 | model_n0_agreement (project) | model.n0_diff | within 1 count | model and core | 0 | 0 | 0 |
-| model_sum_leakage (project) | model.ileak_fa | within 20 fA | extracted | -0.65 | -0.24 | -1.51 |
-| model_sink_lost (project) | model.ilost_fa | within 20 fA | extracted | -1.7 | -1.6 | -11.2 |
-| model_sink_rout (project) | model.rout_ohm | at least 5e12 ohm | extracted | 4.1e14 | 5.9e14 | 2.6e14 |
-| model_comparator_delay_a (project) | model.td_a_ns | at most 1000 ns | schematic | 305 | 283 | 321 |
-| model_comparator_delay_b (project) | model.td_b_us | at most 50 us | schematic | 0.66 | 0.60 | 0.71 |
-| model_reset_kick (project) | model.q_kick_fc | within 1 fC | core | 0.55 | 0.51 | 0.49 |
-| model_steer_charge (project) | model.q_steer_fc | within 1 fC | core | 0.075 | 0.017 | 0.160 |
-| model_ota_offset (project) | model.vos_ota_mv | within 10 mV | core | 0.03 | 0.03 | 0.03 |
-| model_comparator_offset (project) | model.vos_comp_mv | within 10 mV | schematic | 0.05 | 0.05 | 0.05 |
-| model_open_loop_gain (project) | model.a0_db | at least 110 dB | extracted | 119.7 | 119.2 | 119.8 |
+| model_fraction_agreement, 100 pA (project) | model.frac_diff_a | within 0.1 count | model and core | -0.028 | -0.023 | -0.021 |
+| model_agreement_b, 9.5 pA (project) | model.code_diff_b | within 1 LSB | model and core | -1 | 0 | 0 |
+| model_fraction_agreement_b, 9.5 pA (project) | model.frac_diff_b | within 0.1 count | model and core | -0.004 | -0.004 | -0.006 |
+| model_sum_leakage (project) | model_blocks.ileak_fa | within 20 fA | extracted | -0.65 | -0.24 | -1.51 |
+| model_sink_lost (project) | model_blocks.ilost_fa | within 20 fA | extracted | -3.4 | -2.0 | -12.1 |
+| model_sink_rout (project) | model_blocks.rout_ohm | at least 5e12 ohm | extracted | 4.0e14 | 5.8e14 | 2.6e14 |
+| model_comparator_delay_a (project) | model_blocks.td_a_ns | at most 1000 ns | schematic | 305 | 283 | 321 |
+| model_comparator_delay_b (project) | model_blocks.td_b_us | at most 50 us | schematic | 0.66 | 0.60 | 0.71 |
+| model_reset_kick (project) | model_blocks.q_kick_fc | within 1 fC | core | 0.55 | 0.52 | 0.49 |
+| model_steer_charge (project) | model_blocks.q_steer_fc | within 1 fC | core | 0.082 | 0.024 | 0.167 |
+| model_ota_offset (project) | model_blocks.vos_ota_mv | within 10 mV | core | 0.03 | 0.03 | 0.03 |
+| model_comparator_offset (project) | model_blocks.vos_comp_mv | within 10 mV | schematic | 0.05 | 0.05 | 0.05 |
+| model_open_loop_gain (project) | model_blocks.a0_db | at least 110 dB | extracted | 119.7 | 119.2 | 119.8 |
 | reset_phase_margin (project) | loop.pm_reset_deg | at least 60 deg | extracted | 75.9 | 74.6 | 75.7 |
-| input_off_charge, behind input_esd (project) | switches.q_input_off_fc | within 0.06 fC | core | -0.0013 | -0.0027 | -0.0017 |
+| input_off_charge, behind input_esd (project) | switches.q_input_off_fc | within 0.06 fC | core | -0.0013 | -0.0020 | -0.0017 |
 | input_off_charge_mismatch, 20 samples (project) | switches.q_input_off_fc | within 0.06 fC | core | -0.020 to 0.016 | | |
 | sum_off_current, total (project) | switches_off.i_sum_off_fa, i_sum_total_fa | 5 fA, 20 fA | extracted | | | 0.76, 0.75 |
-| sink_loop_margin, 10 and 200 pA, 0 to 20 pF (project) | sink_loop.pm_deg | at least 60 deg | extracted | 69.4 | 70.9 | 67.8 |
-| sink_startup, pin and gate at either rail (project) | sink_startup.err_lsb | within 0.5 LSB | core | 0.0024 | 0.006 | 0.0026 |
-| range_change_b_to_a, 1 and 20 pF (project) | range_b_to_a.err_190 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
-| range_change_a_to_b, 1 and 20 pF (project) | range_a_to_b.err_9p5 | within 2 LSB | core | -0.2 | -0.2 | -0.2 |
+| sink_loop_margin, 10 and 200 pA, 0 to 20 pF (project) | sink_loop.pm_deg | at least 60 deg | extracted | 90.2 | 89.7 | 90.8 |
+| sink_startup, pin at -0.5 V, 0 or VDDA, gate at 0 or VDDA (project) | sink_startup.err_lsb | within 0.5 LSB | core | -0.0006 to 0.0026 | -0.0012 to 0.0018 | -0.0010 to 0.0012 |
+| range_change_b_to_a, 1 and 20 pF (project) | range_b_to_a.err_190 | within 2 LSB | core | -0.2 | -0.2, 0.8 | -0.2 |
+| range_change_a_to_b, 1 and 20 pF (project) | range_a_to_b.err_9p5 | within 2 LSB | core | 0.8 | -0.2 | -0.2 |
 | back_to_back, 190 pA twice (project) | back_to_back.code_step | within 0.5 LSB | core | | 0 | |
+| back_to_back_fraction (project) | back_to_back.frac_step | within 0.25 LSB | core | | 0 | |
 | range_a_small_input, 0.1 pF (project) | range_a.err_190 | within 2 LSB | core | 0.8 | -0.2 | -0.2 |
-| range_b_added_leakage, 50 fA (project) | range_b.frac_err_9p5 | within 2 LSB | core | | | -1.36 |
+| range_b_added_leakage, 50 fA (project) | range_b.frac_err_9p5 | within 2 LSB | core | | | -1.51 |
 | range_a_mismatch, 8 samples (project) | range_a.err_190 | within 2 LSB | core | -0.2 to 0.8 | | |
-| zero_cycle_mismatch, 8 samples (project) | zero_b.leak_pa | within 0.5 pA | core | -0.010 to 0.106 | | |
-| range_b_0p1pa, 2pa, 8pa (project) | range_b_low.err_* | within 2 LSB | core | 0.44, 0.8, 0.2 | -0.56, -0.2, 0.2 | -0.56, -0.2, 0.2 |
+| zero_cycle_mismatch, 8 samples (project) | zero_b.leak_pa | within 0.5 pA | core | 0.026 to 0.105 | | |
+| range_b_0p1pa, 2pa, 8pa (project) | range_b_low.err_* | within 2 LSB | core | 0.44, 0.8, 0.2 | -0.56, -0.2, 0.2 | -0.56, -0.2, -0.8 |
 | input_esd_leakage, IN at vref and 15 mV either side (project) | input_esd.i_in_fa | at most 5 fA | extracted | 0.26 | 0.025 | 1.85 |
 | input_esd_path_up, input_esd_path_down, 10 mA, supplies at 0 V (project) | input_esd.v_path_up, v_path_down | 0.5 to 7 V, -25 to -12 V | extracted | 6.16, -20.2 | 6.18, -20.0 | 6.13, -20.4 |
 | dark_zero_0p5pa, 5pa, 9p5pa, 0.3 pA more at IN (project) | range_b_dark.err_* | within 2 LSB | core | | | -0.8, -1, -0.2 |
 | dark_zero_flag (project) | range_b_dark.n0_dark | high | core | | | 1 |
 | negative_input_code, under, recovery, -20 pA then 100 pA (project) | range_a_negative.code_minus20, under_minus20, err_100 | 0, high, within 2 LSB | core | 0, 1, 0 | | |
 | logic_reset_idle (project) | logic.reset_not_idle | 0 | RTL | 0 | | |
-| ota_noise_share (stretch, estimate) | noise.ota_uv | at most 10.2 uV | extracted | 23.5 to 26.3 | 22.2 to 25.0 | 24.5 to 27.3 |
-| conversion_noise, 20 pF on iref (stretch, estimate) | noise.conversion_lsb | at most 2 LSB | extracted | 8.2 (A), 3.5 (B) | 8.3, 3.6 | 8.1, 3.5 |
+| sink_noise, range A, 20 pF on iref (project, estimate) | noise.sink_lsb | at most 1 LSB | extracted | 0.51 | 0.57 | 0.45 |
+| conversion_noise_a, conversion_noise_b, 20 pF on iref (project, estimate) | noise.conversion_lsb | at most 2.5 LSB (A), 1.2 LSB (B) | extracted | 2.24, 1.03 | 2.18, 0.99 | 2.29, 1.05 |
+| ota_noise_share (stretch, estimate) | noise.ota_uv | at most 10.2 uV | extracted | 25.5 to 28.2 | 24.2 to 27.0 | 26.5 to 29.1 |
+| conversion_noise, 20 pF on iref (stretch, estimate) | noise.conversion_lsb | at most 2 LSB | extracted | 2.24 (A), 1.03 (B) | 2.18, 0.99 | 2.29, 1.05 |
 
-Every row is met except the two noise aims, which are stretch rows and stand in
-signoff/pending. The range errors move by whole counts because N1 and N0 are both
-counted: the code error is the ideal fraction (12.8, 128, 243.2, or 2.56, 51.2, 204.8
-in range_b_low) plus up to one count either way. The conversion benches also print the
-error before the counters round it (frac_err_*), from the comparator edges: -0.04 LSB
-at 190 pA and -0.19 LSB at 9.5 pA at tt. N0 was 20 to 22 in range A and 18 to 21 in
-range B. The dark zero with 0.3 pA at IN read N0 = 26 at ff_hot, 8 counts above the
-normal zero of range_b there, as 0.3 pA is 7.7 counts. Each drawn block also passes its
-own configuration (signoff/input_esd.toml, ota.toml, cap_bank.toml, switches.toml,
-sink.toml): DRC, LVS and its rows on the extracted block. The same run planted five
-faults, and each was caught by the row it aims at: a slipped letter in the OTA pair
-order (LVS of signoff/ota.toml), the sink's dump steered by the wrong gate
+Every row is met. The stretch rows ota_noise_share and conversion_noise (2 LSB a code)
+are missed and stand in signoff/pending with R20 (the core is not drawn). The range
+errors move by whole counts because N1 and N0 are both counted: the code error is the
+ideal fraction (12.8, 128, 243.2, or 2.56, 51.2, 204.8 in range_b_low) plus up to one
+count either way. The conversion benches also print the error before the counters round
+it (frac_err_*), from the comparator edges: -0.12 LSB at 190 pA and -0.14 LSB at 9.5 pA
+at tt. In range B at tt the model's N0 is one count above the transistors' (20 against
+19), so its code is one lower, while the fractions agree within 0.004 count: the count
+boundary falls between them, and the benches' clock bridge can see a rising edge up to
+one time step late (doc/design_notes.md, Channel simulation). N0 was 20 to 22 in range A
+and 18 to 21 in range B. The dark zero with 0.3 pA at IN read N0 = 26 at ff_hot, 8
+counts above the normal zero of range_b there, as 0.3 pA is 7.7 counts. Each drawn block
+also passes its own configuration (signoff/input_esd.toml, ota.toml, cap_bank.toml,
+switches.toml, sink.toml): DRC, LVS and its rows on the extracted block. The same run
+planted five faults, and each was caught by the row it aims at: a slipped letter in the
+OTA pair order (LVS of signoff/ota.toml), the sink's dump steered by the wrong gate
 (sink_accuracy), a comparator bias device drawn ten times too long
-(model_comparator_delay_a, 1.8 to 2.2 us), an idle range change that keeps N0 (logic_bench) and a
-dark zero that opens the input at its reset release (logic_bench).
+(model_comparator_delay_a on model_blocks, 1.8 to 2.2 us), an idle range change that
+keeps N0 (logic_bench) and a dark zero that opens the input at its reset release
+(logic_bench).
 
 ## Transfer curve and linearity
 
@@ -365,29 +376,30 @@ with the simulator's time step by a few hundredths of a count in range A and up 
 0.05 count in range B, so these two decks take 20 ns and 0.5 us steps, five and ten
 times finer than the range benches.
 
-The model bench run on its own at each corner (`signoff sim signoff/jujrad.toml model
---corner ...` at commit b020ee1, with the sink of commit c237cd5) gave these figures.
-Fractions are in counts. The CPU time is that of the whole bench, whose two transistor
-conversions run beside the block decks.
+The model bench in the `.ci/run` of commit ad0aade (the Results below) gave these
+figures. Fractions are in counts.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model_frac_100 | -0.081 | -0.080 | -0.098 |
-| transistor_frac_100 | -0.061 | -0.053 | -0.065 |
-| frac_diff_a (within 0.1) | -0.020 | -0.027 | -0.033 |
-| model_code_9p5, transistor_code_9p5 | 243, 243 | 243, 243 | 243, 243 |
-| model_frac_9p5 | -0.115 | -0.093 | -0.352 |
-| transistor_frac_9p5 | -0.176 | -0.143 | -0.285 |
-| frac_diff_b (within 0.1) | +0.061 | +0.050 | -0.068 |
+| model_frac_100 | -0.081 | -0.077 | -0.097 |
+| transistor_frac_100 | -0.053 | -0.054 | -0.076 |
+| frac_diff_a (within 0.1) | -0.028 | -0.023 | -0.021 |
+| model_code_9p5, transistor_code_9p5 | 243, 244 | 243, 243 | 243, 243 |
+| model_n0_b, transistor_n0_b | 20, 19 | 21, 21 | 18, 18 |
+| model_frac_9p5 | -0.112 | -0.074 | -0.337 |
+| transistor_frac_9p5 | -0.108 | -0.070 | -0.331 |
+| frac_diff_b (within 0.1) | -0.004 | -0.004 | -0.006 |
 | fu_a_mhz, fu_b_mhz | 178, 96 | 177, 94 | 181, 99 |
-| ilost_fa | -3.5 | -2.7 | -12.7 |
-| CPU minutes | 21 | 28 | 19 |
+| ilost_fa | -3.4 | -2.0 | -12.1 |
 
-The ff_hot fraction in range B is mostly the sink's lost current, 12.7 fA, which the
-model carries as measured at 200 pA. In range A the model's code and N0 equal the
-transistors' at every corner (128, and N0 of 21, 22 and 20). In range B N0 agreed at
-ss_cold and ff_hot, and at tt the model's was one count higher (20 against 19), which
-did not move the code.
+The ff_hot fraction in range B is mostly the sink's lost current, 12.1 fA, which the
+model carries as measured at 200 pA (12.0 fA at 10 pA in a scratch copy of sink_dc). An
+earlier run read the transistors' range B fraction 0.05 to 0.12 count away from the
+model's: the pin capacitor's top plate then sat on the pin, and the kit's 55 mohm in
+series with it turned round-off into a few fA at the pin in every transient
+(doc/design_notes.md). In range A the model's code and N0 equal the transistors' at
+every corner (128, and N0 of 21, 22 and 20). In range B at tt the model's N0 is one
+count higher (20 against 19), so its code is one lower, within the row's one count.
 
 The steering charge cancels in the code, like the kick. A first model without it, and
 with the kick taken from ideal reset edges, read N0 2 to 5 counts low while its codes
@@ -428,7 +440,7 @@ asynchronous to their first flop, which their synchronisers make true.
 
 ## Supply
 
-The supply_current row, 28.6 uA at tt (the .ci/run of commit e7bd6f0), is the current from VDDA and VDDD over a range A
+The supply_current row, 28.6 uA at tt (the .ci/run of commit ad0aade), is the current from VDDA and VDDD over a range A
 conversion on transistors, with the bench reference excluded. The sequencer runs inside
 ngspice through d_cosim and draws nothing there. OpenROAD's power report of the routed
 sequencer at a 1 MHz clock, with the typical Liberty and the tool's default switching
@@ -457,21 +469,19 @@ that the amplifier's output couples through its input device's gate capacitance,
 which never passes the cascode, so C times the pin voltage reads higher. The
 comparator's noise is not included.
 
-Figures in LSB rms from the .ci/run of commit e7bd6f0 on a clean clone (extracted
-core, 20 pF on the iref pin, after a normal zero). That run failed: range B at tt did
-not converge and two project rows were missed (doc/design_notes.md, Quiet reference
-pin), so the Results above still cite the earlier run.
+Figures in LSB rms from the .ci/run of commit ad0aade on a clean clone (extracted
+core, 20 pF on the iref pin, after a normal zero), the run of the Results above.
 
 | term | A tt | A ss_cold | A ff_hot | B tt | B ss_cold | B ff_hot |
 |---|---|---|---|---|---|---|
 | input samples (and a dark N0's frozen term) | 2.08 | 1.99 | 2.14 | 0.92 | 0.88 | 0.95 |
 | sink, de-integration | 0.44 | 0.49 | 0.41 | 0.16 | 0.16 | 0.16 |
 | sink, zero cycle | 0.24 | 0.31 | 0.19 | 0.09 | 0.10 | 0.09 |
-| sink share (row sink_noise, range A, at most 1) | 0.51 | 0.57 | 0.45 | 0.18 | 0.19 | 0.18 |
+| sink share (row sink_noise, range A, at most 1) | 0.51 | 0.57 | 0.45 | 0.18 | 0.18 | 0.18 |
 | reference shot, de-integration and zero | 0.47, 0.13 | 0.47, 0.13 | 0.47, 0.13 | 0.30, 0.08 | 0.30, 0.08 | 0.30, 0.08 |
 | sensor shot, full scale | 0.45 | 0.45 | 0.45 | 0.29 | 0.29 | 0.29 |
 | whole code (rows at most 2.5 and 1.2) | 2.24 | 2.18 | 2.29 | 1.03 | 0.99 | 1.05 |
-| with 100 pF on the pin: sink share, whole code | 1.06, 2.42 | 1.27, 2.45 | 0.86, 2.40 | 0.53, 1.14 | 0.56, 1.13 | 0.48, 1.14 |
+| with 100 pF on the pin: sink share, whole code | 1.06, 2.42 | 1.26, 2.45 | 0.86, 2.40 | 0.52, 1.14 | 0.56, 1.13 | 0.48, 1.14 |
 
 The input samples dominate. The OTA raises them above the kT/C floor of 0.29 fC (1.44
 LSB in range A), and its share stays above the aim of half the floor (R9, in

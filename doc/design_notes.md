@@ -79,7 +79,7 @@ that was kept.
 
 - **The clock's bridge sees an edge only at a time point, up to a maximum step late.**
   back_to_back at ss_cold read codes 244 and 243 with the same fraction, -0.044 LSB, in
-  a run of this session on the e7bd6f0 core. With its waveforms saved, the steering edge
+  a signoff sim run of 2026-12-23 on the e7bd6f0 core. With its waveforms saved, the steering edge
   of the first conversion came 99 ns after the clock's rising edge and that of the
   second 10 ns after; the sequencer launches steer when the bridge sees the edge, and
   the clock is a sine through tanh with no capacitance on its node, so nothing holds the
@@ -218,7 +218,9 @@ noise by that ratio squared.
   against the model's -0.342 (top plate on the dump: -0.328). The pin takes the bottom
   plate's parasitic to the substrate as well, which adds to the 2 pF and the bench's 20
   pF. The sink was redrawn (Metal5 from the pin to the bottom plate, TopMetal1 from the
-  ring to the top plate), DRC and LVS clean.
+  ring to the top plate), DRC and LVS clean. sink_startup, whose starts read -0.041 to
+  +0.049 LSB against a settled sink in the .ci/run of e7bd6f0, read -0.0012 to +0.0026
+  LSB in that of ad0aade, and model_fraction_agreement_b -0.006 to -0.004 count.
 
 With 20 pF on the pin the sink's share is 0.49 LSB rms in range A and 0.18 LSB in
 range B at tt on the schematic (noise bench). By device (`make noise-devices`,
@@ -262,7 +264,8 @@ amplifier and level draw 9.8 uA, 6.9 uA from VDDA and 2.9 uA from vref.
   runs up to four block decks at once, 50 s at tt. signoff starts the runs in the order
   of the rows, and range_b_low, listed last, started 1,500 s in and ran alone for the
   last 160 s; the long rows (range_a and zero_b mismatch, range_b_low) are now listed
-  before the short ones.
+  before the short ones. The .ci/run of ad0aade on a clean clone took 26.4 minutes on 8
+  cores (spec check 1,407 s, faults 98 s) with every figure equal to that of d530379.
 
 ## Sequencer build
 
