@@ -79,23 +79,23 @@ that was kept.
 
 - **The clock's bridge sees an edge only at a time point, up to a maximum step late.**
   back_to_back at ss_cold read codes 244 and 243 with the same fraction, -0.044 LSB, in
-  a signoff sim run of 2026-12-23 on the e7bd6f0 core. With its waveforms saved, the steering edge
-  of the first conversion came 99 ns after the clock's rising edge and that of the
-  second 10 ns after; the sequencer launches steer when the bridge sees the edge, and
-  the clock is a sine through tanh with no capacitance on its node, so nothing holds the
-  time step there. The first comparator edge then came 19 ns after a clock edge and the
-  second 70 ns before one, and N1 differed by one. A 1 pF on the clock pin made the run
-  over five times as long (stopped unfinished after 13.5 minutes of CPU time). The back_to_back deck now adds a
-  saw-tooth source whose corners, 2 ns after each rising edge, are breakpoints, so the
-  bridge sees every rising edge within 2 ns. On the same core at ss_cold both codes read
-  243 with fractions of -0.095 LSB, and the run took 222 s against 157 s without it
-  (signoff sim, with other runs beside it on the machine). The other conversion decks
-  keep 100 ns (range A) and 5 us (range B) steps, so their codes can still move by one
-  count where a comparator edge falls just after a clock edge; their fractions
-  (comparator edge less steering edge) are read from the waveforms and do not. The
-  earlier note on this row (Input protection) took the step for simulator noise in the
-  fractions; the fractions of that run differed by 0.1 LSB, but the codes differed for
-  this reason.
+  a signoff sim run of 2026-12-23 on the e7bd6f0 core. With its waveforms saved, the
+  steering edge of the first conversion came 99 ns after the clock's rising edge and
+  that of the second 10 ns after; the sequencer launches steer when the bridge sees the
+  edge, and the clock is a sine through tanh with no capacitance on its node, so nothing
+  holds the time step there. The first comparator edge then came 19 ns after a clock
+  edge and the second 70 ns before one, and N1 differed by one. A 1 pF on the clock pin
+  made the run over five times as long (stopped unfinished after 13.5 minutes of CPU
+  time). The back_to_back deck now adds a saw-tooth source whose corners, 2 ns after
+  each rising edge, are breakpoints, so the bridge sees every rising edge within 2 ns.
+  On the same core at ss_cold both codes read 243 with fractions of -0.095 LSB, and the
+  run took 222 s against 157 s without it (signoff sim, with other runs beside it on the
+  machine). The other conversion decks keep 100 ns (range A) and 5 us (range B) steps,
+  so their codes can still move by one count where a comparator edge falls just after a
+  clock edge; their fractions (comparator edge less steering edge) are read from the
+  waveforms and do not. The earlier note on this row (Input protection) took the step
+  for simulator noise in the fractions; the fractions of that run differed by 0.1 LSB,
+  but the codes differed for this reason.
 
 ## Regulated sink
 
