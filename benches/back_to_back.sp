@@ -35,10 +35,10 @@ rmark mark 0 1
 
 .include $ROOT/benches/conversion.inc
 
-* The code step is what the sensor node's memory would show, but at a code boundary a step
-* of 0.1 LSB flips it, and each fraction moves by about that much with the time step
-* (doc/design_notes.md). The step of the fractions, before the counters round them, is
-* read beside it.
+* The code step is what the sensor node's memory would show. It also moves by one count
+* where the two comparator edges straddle a clock edge, which the counters cannot tell
+* from memory, so the step of the fractions, before the counters round them, is read
+* beside it (doc/design_notes.md, Channel simulation).
 .control
 let code_step = code_second - code_first
 echo "code_step = $&code_step"

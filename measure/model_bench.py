@@ -1,8 +1,8 @@
 """Model bench: block parameters at this corner, the real-number model, and a transistor conversion in each range
 
 With --blocks it stops before the transistor conversions: the block figures, the model's
-parameters and its own codes, in about two minutes a corner where the conversions take
-fourteen. The rows on the model's parameters, and the fault that moves one, use that run.
+parameters and its own codes, in about a minute a corner where the conversions take
+thirteen. The rows on the model's parameters, and the fault that moves one, use that run.
 """
 
 import csv
@@ -40,7 +40,7 @@ MODEL_SOURCES = ["rtl/sequencer.sv", "model/channel.sv", "benches/model_tb.sv"]
 
 
 def run_blocks(work, header, netlist, conversions=True):
-    """Every block deck, with the two long transistor conversions beside them
+    """Every block deck, and with conversions the two long transistor conversions beside them
 
     With the conversions (about thirteen minutes) the block decks run one after another
     beside them, since they finish long before. Without, up to BLOCKS_AT_ONCE block decks
@@ -48,25 +48,28 @@ def run_blocks(work, header, netlist, conversions=True):
     """
     figures = {}
     started = {}
-    wanted = {name: block for name, block in BLOCKS.items() if name not in CONVERSIONS}
+    long_runs = CONVERSIONS if conversions else ()
+    waiting = [name for name in BLOCKS if name not in CONVERSIONS]
     at_once = 1 if conversions else BLOCKS_AT_ONCE
+
+    def start(name):
+        deck, params, _ = BLOCKS[name]
+        started[name] = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
+
+    def finish(name):
+        figures[name] = read_figures(decks.finish(started[name], work / name, TIMEOUT), BLOCKS[name][2])
+
     try:
-        if conversions:
-            for name in CONVERSIONS:
-                deck, params, _ = BLOCKS[name]
-                started[name] = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
-        waiting = list(wanted)
+        for name in long_runs:
+            start(name)
         running = []
         while waiting or running:
             while waiting and len(running) < at_once:
-                name = waiting.pop(0)
-                deck, params, _ = BLOCKS[name]
-                started[name] = decks.start(ROOT / deck, work / name, ROOT, header, netlist, params)
-                running.append(name)
-            name = running.pop(0)
-            figures[name] = read_figures(decks.finish(started[name], work / name, TIMEOUT), BLOCKS[name][2])
-        for name in CONVERSIONS if conversions else ():
-            figures[name] = read_figures(decks.finish(started[name], work / name, TIMEOUT), BLOCKS[name][2])
+                running.append(waiting.pop(0))
+                start(running[-1])
+            finish(running.pop(0))
+        for name in long_runs:
+            finish(name)
     finally:
         for process in started.values():
             if process.poll() is None:
